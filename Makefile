@@ -1,0 +1,52 @@
+# ============================================================================
+# Makefile    nilwatt flow from design point to sign-off
+# ============================================================================
+
+PYTHON ?= python3
+DESIGN ?= design/adsm.toml
+CONFIG ?= signoff/adsm.toml
+BENCH  ?= comparator
+CORNER ?= tt
+
+# Put this tree's own source first, so that a patched copy runs its own code.
+RUN     = PYTHONPATH=src$${PYTHONPATH:+:$$PYTHONPATH} $(PYTHON)
+NILWATT = $(RUN) -m nilwatt
+SIGNED  = build/signoff/$(basename $(notdir $(CONFIG)))
+
+.NOTPARALLEL:
+.PHONY: all emit layout bench signoff test
+
+all: emit layout bench
+
+# ----------------------------------------------------------------------------
+# Flow steps
+# ----------------------------------------------------------------------------
+
+emit:
+	$(NILWATT) emit --design $(DESIGN)
+
+layout:
+	$(NILWATT) layout --design $(DESIGN)
+
+bench:
+	$(NILWATT) bench $(BENCH) --corner $(CORNER) --config $(CONFIG)
+
+signoff:
+	signoff run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Tests run by CI
+# ----------------------------------------------------------------------------
+
+# Print the open items and the budget whatever the verdict, then fail with
+# signoff's exit code, or with the budget's where signoff passed.
+test:
+	$(NILWATT) emit --design $(DESIGN)
+	$(NILWATT) layout --design $(DESIGN)
+	$(RUN) -m pytest -q tests
+	@verdict=0; signoff run $(CONFIG) || verdict=$$?; \
+	echo "open items in signoff/pending"; \
+	if [ -f signoff/pending ]; then cat signoff/pending; else echo "signoff/pending is absent"; fi; \
+	budget=0; $(NILWATT) budget $(SIGNED) || budget=$$?; \
+	if [ $$verdict -ne 0 ]; then exit $$verdict; fi; \
+	exit $$budget

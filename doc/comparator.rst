@@ -1,0 +1,114 @@
+.. ===========================================================================
+.. comparator.rst    datasheet section of the hysteretic comparator
+.. ===========================================================================
+
+Hysteretic comparator adsm_comparator
+=====================================
+
+1. Design
+---------
+
+The comparator follows the reference paper's section III-B. Its input pair
+M15A and M15B is bulk-driven: the inputs INP and INN are the n-wells of the
+pair, and the pair's sources sit on VDD with no tail device. Each input
+device has a boosting device of the same size, M16A beside M15A and M16B
+beside M15B, whose well is the opposite input and whose gate it shares. A
+servo holds the current of each boosting device at IB: its drain current
+flows into the sense diode M17, is mirrored by M19 into the pfet diode M20,
+and M21 copies it onto the gate node GA (or GB) against the fixed sink MKA
+(or MKB), a quarter of IB mirrored from the IB input diode MIB. A rise of
+INN lowers M16A's current, the servo lowers GA to restore it, and M15A sees
+that change on its gate as well as its own input on its well, so the pair's
+transconductance doubles and the common mode of the inputs cancels.
+
+The pair's drain currents meet the negative-resistance load at DA and DB:
+the diodes M22A and M22B and the cross-coupled M23A and M23B. The load holds
+its state until the current of the rising side exceeds the ratio of M23 to
+M22 (1.25) times that of the other, which sets the hysteresis. M18A and M18B
+mirror the load's diodes onto the output nodes OA and OB, which the pfets
+MUA and MUB pull up with a copy of the boosting devices' current, and two
+inverters drive OUTP and OUTN.
+
+No current of the cell is set by a diode on a rail or a gate tied to a rail.
+The logic devices have L of 1 um. The layout draws each part of a
+bulk-driven device in its own n-well inside a closed p+ ring, and both
+pairs in two-dimensional common centroid with end dummies.
+
+2. Interface
+------------
+
+The cell's ports are VDD, VSS, INP, INN, IB, OUTP and OUTN. IB takes the bias
+current into an nfet diode. OUTP is high once INP has risen above INN by H
+and low once it has fallen below INN by H, and OUTN is its complement.
+
+The comparator expects its inputs, the integrator outputs, at VDD less
+0.1 V. The sources of the bulk-driven devices then sit 0.1 V forward of their
+wells at every corner, which keeps the well current far below 1 % of IB at
+ff_hot_high and still gives the pair enough drive at ss_cold_low. The
+integrator's common-mode feedback is to hold its outputs there.
+
+3. Sizes
+--------
+
+The sizes below are the design point of ``design/adsm.toml``, chosen by the
+sweep ``design/comparator_sweep.py`` (table ``design/comparator_sweep.csv``),
+which ran the comparator bench on the schematic at the nine corners with a
+lumped wiring budget of 30 fF on DA and DB, 60 fF on GA and GB, 30 fF on NA
+and NB, and 6 fF on OA, OB, OUTP and OUTN. Every device is drawn as fingers
+of the width and length given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Role
+     - W x L (um)
+     - Fingers
+   * - MIB
+     - IB input diode
+     - 1 x 4
+     - 4
+   * - M15A, M15B
+     - bulk-driven input pair
+     - 1 x 6
+     - 2 parts of 6
+   * - M16A, M16B
+     - boosting devices
+     - 1 x 6
+     - 2 parts of 6
+   * - M17A, M17B
+     - servo sense diodes
+     - 1 x 1
+     - 8
+   * - M19A, M19B
+     - servo mirrors
+     - 1 x 1
+     - 2
+   * - M20A, M20B and M21A, M21B
+     - servo pfet mirrors
+     - 0.42 x 4
+     - 1
+   * - MKA, MKB
+     - servo sinks
+     - 1 x 4
+     - 1
+   * - M22A, M22B
+     - load diodes
+     - 1 x 0.5
+     - 8
+   * - M23A, M23B
+     - cross-coupled load
+     - 1 x 0.5
+     - 10
+   * - M18A, M18B
+     - output pull-downs
+     - 1 x 0.5
+     - 3
+   * - MUA, MUB
+     - output pull-ups
+     - 1 x 6
+     - 3
+   * - inverters
+     - nfet and pfet
+     - 1 x 1
+     - 1 each

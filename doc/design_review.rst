@@ -1,0 +1,170 @@
+.. ===========================================================================
+.. design_review.rst    review findings of the plan and their cover
+.. ===========================================================================
+
+Design review table
+===================
+
+1. Scope
+--------
+
+This table follows each finding of the plan's design review to the change
+that answers it and to the test or run that shows it. A finding whose part
+of the design is not built yet names the part of the work that will cover
+it, and stands in ``signoff/pending`` under a ``nilwatt:`` row until then.
+The cases of the second review of the plan follow in section 4.
+
+2. Findings covered by the comparator step
+------------------------------------------
+
+The first three rows below are covered by the work that built the project's
+pipe and the comparator cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 32 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The offset row and its fault need 720 ngspice runs, which at 5 s of
+       model loading each overrun a 2-core CI.
+     - high
+     - The budget is held in core-minutes. Signoff writes the kit's model
+       section out instead of calling it with ``.lib``, and ngspice then
+       loads it in 0.19 s instead of 5.4 s (one ``op`` at tt, both forms,
+       this machine); ``nilwatt bench`` loads the models the same way.
+     - ``nilwatt budget``, run by ``make test`` after every ``signoff run``,
+       prints the core-minutes of each bench and check and their total
+       against 100.
+   * - 2
+     - A diode-biased lvt pfet cannot hold its current from ss_cold_low to
+       ff_hot_high, and a 0.42/0.35 pfet leaks 153 nA at ff, 85 C.
+     - high
+     - No pfet diode sets a current in the comparator. The gates of the
+       bulk-driven devices M16A and M16B are servoed through M17, M19, M20
+       and M21 until each carries IB, four times the copy that MKA and MKB
+       sink, so a gate sits near ground at ss_cold_low and within a few tens
+       of millivolts of VDD at ff_hot_high. Logic devices use L of 1 um.
+     - The rows ``comparator_current`` (every corner) and
+       ``comparator_current_nominal`` (tt) on the extracted netlist. The
+       sizing tool's corner-window check is not built yet and stands as a
+       pending row.
+   * - 10
+     - A tail-less pair with sources on VDD and wells near VDD/2 is 0.3 V
+       forward at 0.60 V, and a schematic without junction areas hides it.
+     - medium
+     - The comparator keeps its sources on VDD and takes its inputs, the
+       integrator outputs, at VDD less 0.1 V, so the source-to-well
+       junctions are 0.1 V forward at every corner. The integrator's output
+       common mode is chosen to match. Emitted netlists carry each finger's
+       drawn junction areas and perimeters from the same code that draws
+       it.
+     - The rows ``comparator_well_inp`` and ``comparator_well_inn`` at every
+       corner on the extracted netlist, each pin carrying the wells of two
+       devices.
+
+3. Findings covered by later work
+---------------------------------
+
+The remaining findings concern parts that are not built yet. Each part
+carries the fix into its own design, and its cover lands with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 32 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 3
+     - Series DAC switches cannot meet 1 % leakage across the corners.
+     - high
+     - The DAC steers each source between two paths and never interrupts
+       it.
+     - The DAC leakage rows, on state at ss_cold_low and off state at
+       ff_hot_high, with the DAC step.
+   * - 4
+     - The offset target does not fit the area allocation.
+     - high
+     - Matched devices, wells and rings get 50000 um2 and C1 100000 um2.
+     - The sizing's area report and the area row on the drawn modulator.
+   * - 5
+     - Aiming the offset at 2 to 2.5 mV so that the DAC fault shows weakens
+       the design.
+     - high
+     - The offset is sized on its merits, and eq. 29 predicts the faulted
+       sigma before drawing; under 3.7 mV the fault is a listed miss.
+     - The dac_source_shrunk fault entry, or its listed miss, with the DAC
+       step.
+   * - 6
+     - The eq. 11 check passes the planted fault and fails the clean engine
+       at a depth of 0.4.
+     - high
+     - The comparison runs at a depth of 0.2 with x between 0.1 and 0.2,
+       from the copy's own source tree.
+     - The eq11_factor fault and the engine's HD3 test, with the equation
+       engine.
+   * - 7
+     - Six IB cannot give u = 0.4 at 25 to 50 mV.
+     - medium
+     - The integrator current follows from Gm = 0.8 IB/A with the
+       characterised gmb/ID.
+     - The integrator bench's Gm row and its comparison, with the
+       integrator.
+   * - 8
+     - trnoise does not repeat, and HD3 is refused as printed.
+     - medium
+     - Gated benches use seeded trrandom and a seeded flicker waveform, and
+       the tone bench lists hd3_dbc under as_printed.
+     - A test that runs the tone bench's noise sources twice with one seed,
+       with the tone bench.
+   * - 9
+     - The hysteresis fault can slow fc out of the measured window.
+     - medium
+     - H C1 of at least 4e-13 C, and an idle window that holds five periods
+       at 0.25 kHz.
+     - The hysteresis_ratio fault and an idle-bench test on a slow
+       synthetic waveform, with the modulator.
+
+4. Cases of the second review
+-----------------------------
+
+The second review of the plan raised three cases by reading it. None of
+their parts is built yet, so each stands in ``signoff/pending`` with the
+rule it sets for that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - Case
+     - Finding
+     - Rule for the part, and state
+   * - 1
+     - The PSRR bench has no mismatch, so both halves move together and the
+       row passes whatever the real supply rejection is.
+     - The PSRR bench runs on fixed-seed mismatch samples at each corner in
+       a row of the project's own, which holds the worst sample to 40 dB,
+       beside the locked row. Not built yet.
+   * - 2
+     - Every modulator row uses an ideal IB, so the modulator can fall below
+       1 kHz with its own reference 25 % low at the slowest corner.
+     - The idle and tone benches also run with the extracted reference
+       supplying IB at all nine corners, in rows of the project's own, and
+       the centre-frequency budget of the slowest corner is met with the
+       lowest reference current. Not built yet.
+   * - 3
+     - The CI budget gives the 720 offset runs no simulation time beyond 5 s
+       of model loading each.
+     - Its premise does not hold for signoff's runs, which load the models
+       in 0.19 s (section 2, finding 1). The offset transients themselves
+       are not measured until the modulator exists, so the offset bench's
+       share of the budget stands as a pending row, and the offset fault
+       runs at the predicted worst corner only if the measured total needs
+       it.

@@ -1,0 +1,237 @@
+# ============================================================================
+# comparator.py    hysteresis, delay and currents from the comparator bench
+# ============================================================================
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from nilwatt import NilwattError
+
+COLUMNS    = ("time", "v(vid)", "v(outp)", "v(outn)", "v(vdd)", "i(vdd)", "i(vwp)", "i(vwn)")
+OVERDRIVES = (10, 30, 100, 300)
+
+# Each step level must lie past its trip point by the file's overdrive, within
+# this fraction of it. The deck places the levels from its own measures of the
+# same triangle, so they differ from ours by far less.
+TOLERANCE  = 0.10
+
+# The triangle is held until HOLD, peaks at PEAK and ends at TRIANGLE_END.
+# The step runs end at STEP_END. Both follow the bench deck.
+HOLD         = 1e-3
+PEAK         = 21e-3
+TRIANGLE_END = 41e-3
+STEP_END     = 1e-3
+
+
+class ComparatorError(NilwattError):
+    pass
+
+
+@dataclass(frozen=True)
+class Crossing:
+    index:    int
+    fraction: float
+    sense:    int
+
+    def of(self, values) -> float:
+        """values interpolated at the crossing."""
+        return float(values[self.index] + self.fraction * (values[self.index + 1] - values[self.index]))
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+def read_waveform(path, end: float) -> dict:
+    """{vector: samples} of one wrdata file that runs from 0 to end seconds.
+
+    Lines that start with # are skipped, so a case file can say where it came from.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise ComparatorError(f"{path} is missing") from None
+    except OSError as error:
+        raise ComparatorError(f"cannot read {path}: {error.strerror}") from None
+
+    lines = [(number, line.split()) for number, line in enumerate(text.split("\n"), start=1)
+             if line.strip() and not line.startswith("#")]
+    if not lines:
+        raise ComparatorError(f"{path} is empty")
+    names = lines[0][1]
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise ComparatorError(f"{path} lacks the column{'s' * (len(missing) > 1)} {', '.join(missing)}")
+
+    # samples
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise ComparatorError(f"{path}:{number}: {len(fields)} values under {len(names)} names")
+        row = []
+        for field in fields:
+            try:
+                value = float(field)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise ComparatorError(f"{path}:{number}: '{field[:20]}' is not a finite number")
+            row.append(value)
+        rows.append(row)
+    if len(rows) < 2:
+        raise ComparatorError(f"{path} holds no waveform")
+    data = np.array(rows)
+    wave = {name: data[:, index] for index, name in enumerate(names)}
+
+    # time axis
+    time = wave["time"]
+    backwards = np.flatnonzero(np.diff(time) < 0)
+    if backwards.size:
+        raise ComparatorError(f"{path}: time runs backwards after {time[backwards[0]]:.6g} s")
+    if time[0] != 0:
+        raise ComparatorError(f"{path} starts at {time[0]:.6g} s, not at 0")
+    if time[-1] < end * (1 - 1e-9):
+        raise ComparatorError(f"{path} ends at {time[-1]:.6g} s, before {end:g} s; the run was cut short")
+    return wave
+
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+
+def crossings(values) -> list:
+    """Every sign change of values, rising (+1) or falling (-1), between samples."""
+    above = values > 0
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = values[index] / (values[index] - values[index + 1])
+        found.append(Crossing(int(index), float(fraction), 1 if above[index + 1] else -1))
+    return found
+
+
+def edge(wave, column: str, sense: int, start: float, stop: float, where: str, source) -> Crossing:
+    """The one crossing of column through v(vdd)/2 from start to before stop, in the given sense."""
+    time = wave["time"]
+    found = [crossing for crossing in crossings(wave[column] - wave["v(vdd)"] / 2)
+             if start <= crossing.of(time) < stop]
+    if len(found) == 1 and found[0].sense == sense:
+        return found[0]
+
+    if not found:
+        problem = "it never crosses v(vdd)/2"
+    elif len(found) > 1:
+        problem = f"it crosses v(vdd)/2 {len(found)} times"
+    else:
+        problem = "it falls instead" if sense > 0 else "it rises instead"
+    raise ComparatorError(f"{source}: {column} should {'rise' if sense > 0 else 'fall'} once {where}, but {problem}")
+
+
+def time_mean(time, values, start: float) -> float:
+    """Time-weighted mean of values from start to the last sample, by trapezoids."""
+    keep = time > start
+    span = np.concatenate(([start], time[keep]))
+    held = np.concatenate(([np.interp(start, time, values)], values[keep]))
+    return float(np.sum(np.diff(span) * (held[1:] + held[:-1]) / 2) / (span[-1] - span[0]))
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def trip_points(wave, source) -> tuple:
+    """(upper, lower) trip points in V, the vid at which OUTP crosses v(vdd)/2 on each ramp."""
+    rise = edge(wave, "v(outp)", +1, HOLD, PEAK, "on the rising ramp", source)
+    fall = edge(wave, "v(outp)", -1, PEAK, math.inf, "on the falling ramp", source)
+    edge(wave, "v(outn)", -1, HOLD, PEAK, "on the rising ramp", source)
+    edge(wave, "v(outn)", +1, PEAK, math.inf, "on the falling ramp", source)
+    return rise.of(wave["v(vid)"]), fall.of(wave["v(vid)"])
+
+
+def step_delay(wave, upper: float, lower: float, overdrive: float, source) -> float:
+    """The worse delay in s of the step up and the step down of one step run."""
+    time, vid = wave["time"], wave["v(vid)"]
+    low, high = float(vid[0]), float(vid.max())
+
+    # overdrive past each trip point
+    for side, level, past in (("low", low, lower - low), ("high", high, high - upper)):
+        if abs(past - overdrive) > TOLERANCE * overdrive:
+            raise ComparatorError(f"{source}: the {side} level {level * 1e3:.4g} mV lies {past * 1e3:.4g} mV past "
+                                  f"its trip point, not {overdrive * 1e3:g} mV within {TOLERANCE:.0%}")
+
+    # input steps
+    steps = crossings(vid - (low + high) / 2)
+    if [step.sense for step in steps] != [1, -1]:
+        raise ComparatorError(f"{source}: v(vid) should step up once and back down once, "
+                              f"but it crosses its mid-level {len(steps)} times")
+    up, down = (step.of(time) for step in steps)
+
+    # Both outputs hold until the step up, then each switches once after each step.
+    for column in ("v(outp)", "v(outn)"):
+        if any(crossing.of(time) < up for crossing in crossings(wave[column] - wave["v(vdd)"] / 2)):
+            raise ComparatorError(f"{source}: {column} switches before the step up")
+    delays = []
+    for start, stop, sense, where in ((up, down, +1, "after the step up"), (down, math.inf, -1, "after the step down")):
+        positive = edge(wave, "v(outp)", sense, start, stop, where, source)
+        negative = edge(wave, "v(outn)", -sense, start, stop, where, source)
+        delays.append(max(positive.of(time), negative.of(time)) - start)
+    return max(delays)
+
+
+def figures(folder) -> list:
+    """(name, value) of every figure of one bench run folder, in the order printed."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise ComparatorError(f"{folder} is not a folder")
+
+    # hysteresis
+    source = folder / "tri.txt"
+    triangle = read_waveform(source, TRIANGLE_END)
+    upper, lower = trip_points(triangle, source)
+    found = [("h_mv", (upper - lower) / 2 * 1e3), ("vos_mv", (upper + lower) / 2 * 1e3)]
+
+    # delays
+    for overdrive in OVERDRIVES:
+        source = folder / f"step{overdrive}.txt"
+        wave = read_waveform(source, STEP_END)
+        found.append((f"tau{overdrive}_us", step_delay(wave, upper, lower, overdrive * 1e-3, source) * 1e6))
+
+    # currents
+    time = triangle["time"]
+    found += [
+        ("i_supply_na",   -time_mean(time, triangle["i(vdd)"], HOLD) * 1e9),
+        ("i_well_inp_pa",  time_mean(time, triangle["i(vwp)"], HOLD) * 1e12),
+        ("i_well_inn_pa",  time_mean(time, triangle["i(vwn)"], HOLD) * 1e12),
+    ]
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def main(argv=None) -> int:
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    try:
+        if len(arguments) > 1:
+            raise ComparatorError("usage: python3 -m nilwatt.analysis.comparator [FOLDER]")
+        folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "")
+        if not folder:
+            raise ComparatorError("no folder was given and SIGNOFF_DIR is not set")
+        found = figures(folder)
+    except NilwattError as error:
+        print(f"comparator: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in found:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,154 @@
+# ============================================================================
+# cli.py    the nilwatt command and its subcommands
+# ============================================================================
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from nilwatt import NilwattError, kit as kits
+from nilwatt.budget import report as budget_report
+from nilwatt.design import load_design
+from nilwatt.netlist.render import emit as emit_all
+from nilwatt.spice import run_bench
+
+DESIGN = "design/adsm.toml"
+CONFIG = "signoff/adsm.toml"
+SIGNOFF_RUN = "build/signoff/adsm"
+
+
+class ArgumentError(NilwattError):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    """An argument parser whose errors are one line, like every other error."""
+
+    def error(self, message):
+        raise ArgumentError(message)
+
+
+# ----------------------------------------------------------------------------
+# Subcommands
+# ----------------------------------------------------------------------------
+
+def emit(args, kit):
+    for path in emit_all(Path.cwd(), args.design):
+        print(f"wrote {_shown(path)}")
+    return 0
+
+
+def layout(args, kit):
+    design = load_design(args.design)
+    try:
+        from nilwatt.layout.cells import GENERATORS
+        from nilwatt.layout.checks import check_layouts
+        from nilwatt.layout.gds import write_gds
+    except ImportError as error:
+        raise NilwattError(f"the layout library does not import ({error})") from None
+
+    names = args.cells or sorted(GENERATORS)
+    unknown = [name for name in names if name not in GENERATORS]
+    if unknown:
+        raise NilwattError(f"no generator for {', '.join(unknown)}; there are {', '.join(sorted(GENERATORS)) or 'none'}")
+    if not names:
+        raise NilwattError("no cell generator is registered")
+
+    # generate every cell
+    built = {}
+    for name in names:
+        try:
+            built[name] = GENERATORS[name](design)
+        except NilwattError as error:
+            raise NilwattError(f"cell {name}: {error}") from None
+        except Exception as error:
+            raise NilwattError(f"cell {name}: the generator failed with {type(error).__name__}: {error}") from None
+
+    # check rings and dummies before any GDS is written
+    for path in check_layouts(built, "build/gds"):
+        print(f"wrote {path.as_posix()}")
+
+    # Write each file under a temporary name that keeps the .gds suffix, since
+    # the writer may pick the format by it. Move the files in only at the end.
+    folder = Path("build/gds")
+    folder.mkdir(parents=True, exist_ok=True)
+    staged = []
+    try:
+        for name, design_object in built.items():
+            temporary = folder / f".{name}.{os.getpid()}.gds"
+            staged.append((temporary, folder / f"{name}.gds"))
+            write_gds(design_object, str(temporary), name)
+            if not temporary.is_file() or temporary.stat().st_size == 0:
+                raise NilwattError(f"cell {name}: write_gds wrote nothing")
+    except Exception as error:
+        for temporary, _ in staged:
+            temporary.unlink(missing_ok=True)
+        if isinstance(error, NilwattError):
+            raise
+        raise NilwattError(f"cell {name}: writing GDS failed with {type(error).__name__}: {error}") from None
+    for temporary, path in staged:
+        os.replace(temporary, path)
+        print(f"wrote {path.as_posix()}")
+    return 0
+
+
+def bench(args, kit):
+    figures = run_bench(Path.cwd(), args.config, args.name, args.corner, kit, args.netlist == "extracted")
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def budget(args, kit):
+    text, within = budget_report(args.folder)
+    print(text)
+    return 0 if within else 1
+
+
+# ----------------------------------------------------------------------------
+# Entry
+# ----------------------------------------------------------------------------
+
+def parser():
+    top = Parser(prog="nilwatt", description="Sizes, emits and lays out sub-0.5 V bulk-driven circuits on SKY130.")
+    top.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT (default sky130A)")
+    commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND", parser_class=Parser)
+
+    one = commands.add_parser("emit", help="render cell netlists and bench decks from templates")
+    one.add_argument("--design", default=DESIGN, help=f"design point (default {DESIGN})")
+    one.set_defaults(run=emit)
+
+    one = commands.add_parser("layout", help="draw cells and write build/gds/CELL.gds")
+    one.add_argument("--design", default=DESIGN, help=f"design point (default {DESIGN})")
+    one.add_argument("cells", nargs="*", metavar="CELL", help="cells to draw (default all)")
+    one.set_defaults(run=layout)
+
+    one = commands.add_parser("bench", help="run one sign-off bench at one corner")
+    one.add_argument("name", metavar="NAME")
+    one.add_argument("--corner", default="tt")
+    one.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic")
+    one.add_argument("--config", default=CONFIG, help=f"sign-off configuration (default {CONFIG})")
+    one.set_defaults(run=bench)
+
+    one = commands.add_parser("budget", help="core-minutes of a finished signoff run")
+    one.add_argument("folder", nargs="?", default=SIGNOFF_RUN, help=f"its output folder (default {SIGNOFF_RUN})")
+    one.set_defaults(run=budget)
+    return top
+
+
+def main(argv=None) -> int:
+    try:
+        args = parser().parse_args(argv)
+        kit = kits.load(args.kit)
+        return args.run(args, kit)
+    except NilwattError as error:
+        print(f"nilwatt: error: {error}", file=sys.stderr)
+        return 2 if isinstance(error, ArgumentError) else 1
+
+
+def _shown(path):
+    try:
+        return Path(path).relative_to(Path.cwd()).as_posix()
+    except ValueError:
+        return Path(path).as_posix()

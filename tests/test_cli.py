@@ -1,0 +1,267 @@
+# ============================================================================
+# test_cli.py    the nilwatt command, its subcommands and error lines
+# ============================================================================
+
+import importlib
+import os
+import shutil
+import subprocess
+import sys
+import types
+from pathlib import Path
+
+import pytest
+
+from nilwatt.cli import main
+
+CASES  = Path(__file__).parent / "cases"
+SOURCE = Path(__file__).parents[1] / "src"
+DESIGN = "design/probe.toml"
+CONFIG = "signoff/probe.toml"
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    root = tmp_path / "project"
+    shutil.copytree(CASES / "project", root)
+    monkeypatch.chdir(root)
+    return root
+
+
+def outputs(root):
+    found = [path for folder in ("cells", "benches", "build") for path in (root / folder).rglob("*")]
+    return sorted(path.relative_to(root).as_posix() for path in found if path.is_file())
+
+
+def one_error_line(capsys):
+    captured = capsys.readouterr()
+    lines = captured.err.strip().split("\n")
+    assert len(lines) == 1 and lines[0].startswith("nilwatt: error: "), captured.err
+    assert captured.out == ""
+    return lines[0]
+
+
+# ----------------------------------------------------------------------------
+# Error lines
+# ----------------------------------------------------------------------------
+
+BAD_ARGUMENTS = [["emit", "--nope"], ["frobnicate"], [], ["bench"], ["bench", "probe", "--netlist", "drawn"]]
+
+
+@pytest.mark.parametrize("argv", BAD_ARGUMENTS)
+def test_bad_argument(project, capsys, argv):
+    assert main(argv) == 2
+    one_error_line(capsys)
+    assert outputs(project) == []
+
+
+def test_kit_not_under_pdk_root(project, capsys):
+    assert main(["--kit", "nokit", "emit", "--design", DESIGN]) == 1
+    assert "kit 'nokit' is not under PDK_ROOT" in one_error_line(capsys)
+    assert outputs(project) == []
+
+
+def test_missing_template(project, capsys):
+    for template in (project / "templates" / "cells").glob("*.j2"):
+        template.unlink()
+    assert main(["emit", "--design", DESIGN]) == 1
+    assert "no template templates/cells/*.spice.j2" in one_error_line(capsys)
+    assert outputs(project) == []
+
+
+def test_garbled_design(project, capsys):
+    shutil.copy(CASES / "render" / "garbled.toml", project / DESIGN)
+    assert main(["emit", "--design", DESIGN]) == 1
+    assert "design/probe.toml is not valid TOML" in one_error_line(capsys)
+    assert outputs(project) == []
+
+
+def test_missing_design(project, capsys):
+    assert main(["emit", "--design", "design/absent.toml"]) == 1
+    assert "design/absent.toml is missing" in one_error_line(capsys)
+
+
+# ----------------------------------------------------------------------------
+# Emit
+# ----------------------------------------------------------------------------
+
+def test_emit(project, capsys):
+    assert main(["emit", "--design", DESIGN]) == 0
+    assert capsys.readouterr().out == "wrote cells/probe_resistor.spice\nwrote benches/probe.sp\n"
+    assert outputs(project) == ["benches/probe.sp", "cells/probe_resistor.spice"]
+
+
+def test_python_m_runs_this_source(project):
+    environment = os.environ | {"PYTHONPATH": os.pathsep.join(filter(None, [str(SOURCE), os.environ.get("PYTHONPATH")]))}
+    command = [sys.executable, "-m", "nilwatt"]
+
+    done = subprocess.run([*command, "emit", "--design", DESIGN], env=environment, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert (project / "cells" / "probe_resistor.spice").is_file()
+
+    done = subprocess.run([*command, "--kit", "nokit", "budget"], env=environment, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stderr.count("\n") == 1 and done.stderr.startswith("nilwatt: error: kit 'nokit'")
+
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def registry(monkeypatch):
+    """The generator table and a recording GDS writer, with stand-ins where the layout library is not there yet."""
+    try:
+        cells = importlib.import_module("nilwatt.layout.cells")
+    except ModuleNotFoundError:
+        cells = types.ModuleType("nilwatt.layout.cells")
+        cells.GENERATORS = {}
+        monkeypatch.setitem(sys.modules, "nilwatt.layout.cells", cells)
+    try:
+        gds = importlib.import_module("nilwatt.layout.gds")
+    except ModuleNotFoundError:
+        gds = types.ModuleType("nilwatt.layout.gds")
+        monkeypatch.setitem(sys.modules, "nilwatt.layout.gds", gds)
+
+    written = []
+
+    def write_gds(design, path, cell_name):
+        written.append((design, Path(path), cell_name))
+        Path(path).write_bytes(b"GDS of " + cell_name.encode())
+
+    monkeypatch.setattr(gds, "write_gds", write_gds, raising=False)
+    return cells.GENERATORS, written
+
+
+def probe_cell(design):
+    import laygo2.object.database
+    import laygo2.object.physical
+    import numpy
+
+    cell = laygo2.object.database.Design(name="probe_cell", libname="nilwatt_tests")
+    cell.append(laygo2.object.physical.Rect(xy=numpy.array([[0, 0], [100, int(design["resistor"]["l"] * 100)]]),
+                                            layer=["metal1", "drawing"]))
+    cell.params = {"ring_and_dummy": {"supply": "VDD", "bulk_driven": [], "arrays": []}}
+    return cell
+
+
+def test_layout_writes_registered_cell(project, capsys, registry, monkeypatch):
+    generators, written = registry
+    monkeypatch.setitem(generators, "probe_cell", probe_cell)
+
+    assert main(["layout", "--design", DESIGN, "probe_cell"]) == 0
+    assert capsys.readouterr().out == "wrote build/gds/probe_cell.layout.txt\nwrote build/gds/probe_cell.gds\n"
+    assert (project / "build" / "gds" / "probe_cell.gds").read_bytes() == b"GDS of probe_cell"
+    design, path, name = written[0]
+    assert name == "probe_cell" and path.suffix == ".gds"
+    assert design.rects["NoName_0"].xy.tolist() == [[0, 0], [100, 350]]
+    assert outputs(project) == ["build/gds/probe_cell.gds", "build/gds/probe_cell.layout.txt"]
+
+
+def test_layout_failure_writes_nothing(project, capsys, registry, monkeypatch):
+    generators, written = registry
+
+    def broken(design):
+        return design["resistor"]["spacing"]
+
+    monkeypatch.setitem(generators, "probe_cell", probe_cell)
+    monkeypatch.setitem(generators, "probe_broken", broken)
+    assert main(["layout", "--design", DESIGN, "probe_cell", "probe_broken"]) == 1
+    assert "cell probe_broken: the generator failed with KeyError" in one_error_line(capsys)
+    assert written == [] and outputs(project) == []
+
+
+def test_layout_unknown_cell(project, capsys, registry):
+    assert main(["layout", "--design", DESIGN, "no_such_cell"]) == 1
+    assert "no generator for no_such_cell" in one_error_line(capsys)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def figures(text):
+    return {name: float(value) for name, _, value in (line.partition(" = ") for line in text.strip().split("\n"))}
+
+
+def test_bench_at_tt(project, capsys):
+    assert main(["emit", "--design", DESIGN]) == 0
+    capsys.readouterr()
+    assert main(["bench", "probe", "--config", CONFIG]) == 0
+    found = figures(capsys.readouterr().out)
+
+    assert found["post_vdd"] == 0.45 and found["post_temp"] == 27
+    assert found["g_us"] == pytest.approx(1e3 / found["r_kohm"], rel=1e-5)
+    deck = (project / "build" / "bench" / "probe" / "tt" / "run.sp").read_text().split("\n")
+    combined = f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined"
+    assert f".include {combined}/continuous/parameters_fet_tt.spice" in deck
+    assert not any(line.startswith(".lib") for line in deck)
+    assert ".temp 27" in deck
+    assert deck[-3:] == [".param vdd=0.45", ".end", ""]
+
+
+def test_bench_with_high_passives_sets_vdd_last(project, capsys):
+    main(["emit", "--design", DESIGN])
+    capsys.readouterr()
+    assert main(["bench", "probe", "--config", CONFIG, "--corner", "ss_cold_low"]) == 0
+    found = figures(capsys.readouterr().out)
+
+    assert found["post_vdd"] == 0.4 and found["post_temp"] == -20
+    assert found["i_ua"] == pytest.approx(0.4 / found["r_kohm"] * 1e3, rel=1e-5)
+    deck = (project / "build" / "bench" / "probe" / "ss_cold_low" / "run.sp").read_text()
+    assert "parameters_res_high.spice" in deck and "res_high__cap_high.spice" in deck and ".lib " not in deck
+    assert deck.index(".param vdd=0.45") < deck.index(".param vdd=0.4\n")
+
+
+def test_bench_on_extracted_netlist(project, capsys):
+    main(["emit", "--design", DESIGN])
+    main(["bench", "probe", "--config", CONFIG, "--corner", "ss_cold_low"])
+    schematic = figures(capsys.readouterr().out.split("\n", 2)[2])["r_kohm"]
+
+    (project / "build" / "extracted").mkdir(parents=True)
+    shutil.copy(CASES / "extracted" / "probe_resistor.spice", project / "build" / "extracted")
+    assert main(["bench", "probe", "--config", CONFIG, "--corner", "ss_cold_low", "--netlist", "extracted"]) == 0
+    extracted = figures(capsys.readouterr().out)["r_kohm"]
+
+    deck = (project / "build" / "bench" / "probe" / "ss_cold_low" / "run.sp").read_text()
+    assert f'"{project.resolve()}/build/extracted/probe_resistor.spice"' in deck
+    assert 1.6 < extracted / schematic < 1.95
+
+
+def test_bench_extracted_netlist_missing(project, capsys):
+    main(["emit", "--design", DESIGN])
+    capsys.readouterr()
+    assert main(["bench", "probe", "--config", CONFIG, "--netlist", "extracted"]) == 1
+    assert "build/extracted/probe_resistor.spice is missing" in one_error_line(capsys)
+
+
+def test_bench_unknown_corner_and_bench(project, capsys):
+    main(["emit", "--design", DESIGN])
+    capsys.readouterr()
+    assert main(["bench", "probe", "--config", CONFIG, "--corner", "ff_hot_high"]) == 1
+    assert "has no corner ff_hot_high; it has tt, ss_cold_low" in one_error_line(capsys)
+    assert main(["bench", "idle", "--config", CONFIG]) == 1
+    assert "has no bench idle" in one_error_line(capsys)
+
+
+def test_bench_post_failure(project, capsys):
+    main(["emit", "--design", DESIGN])
+    capsys.readouterr()
+    assert main(["bench", "probe_post_fails", "--config", CONFIG, "--corner", "ss_cold_low"]) == 1
+    assert "the post command of bench probe_post_fails exited with 3" in one_error_line(capsys)
+
+
+# ----------------------------------------------------------------------------
+# Budget
+# ----------------------------------------------------------------------------
+
+def test_budget_over_fails(project, capsys):
+    shutil.copytree(CASES / "budget" / "run", project / "run")
+    shutil.copy(CASES / "budget" / "report_over.json", project / "run" / "report.json")
+    assert main(["budget", "run"]) == 1
+    assert capsys.readouterr().out.strip().endswith("100.01 of 100 core-minutes, over budget")
+
+
+def test_budget_missing_report(project, capsys):
+    assert main(["budget"]) == 1
+    assert "build/signoff/adsm/report.json is missing" in one_error_line(capsys)

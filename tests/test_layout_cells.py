@@ -1,0 +1,224 @@
+# ============================================================================
+# test_layout_cells.py    comparator generator against its emitted netlist
+# ============================================================================
+
+import copy
+import re
+from pathlib import Path
+
+import klayout.db as kdb
+import numpy as np
+import pytest
+
+from nilwatt.design import load_design
+from nilwatt.layout import cells
+from nilwatt.layout.checks import DECLARATION
+from nilwatt.layout.gds import write_gds
+from nilwatt.layout.primitives import MosGeometry
+from nilwatt.layout.technology import COLUMN_PITCH, TRACK_PITCH, LayoutError, gds_layer
+
+ROOT = Path(__file__).parents[1]
+NETLIST = ROOT / "cells" / "adsm_comparator.spice"
+TRANSISTORS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+
+
+@pytest.fixture(scope="module")
+def table():
+    return load_design(ROOT / "design" / "adsm.toml")
+
+
+@pytest.fixture(scope="module")
+def drawn(table):
+    return cells.comparator(table)
+
+
+def netlist():
+    """Ports, and {part: (nets, model, w, l, fingers)} from the emitted netlist."""
+    ports, parts = None, {}
+    for line in NETLIST.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "adsm_comparator"]:
+            ports = words[2:]
+        elif line.startswith("X"):
+            part, finger = re.fullmatch(r"X(\w+)_(\d+)", words[0]).groups()
+            sizes = dict(word.split("=") for word in words[6:])
+            entry = (tuple(words[1:5]), words[5], float(sizes["w"]), float(sizes["l"]))
+            seen = parts.setdefault(part, [entry, 0])
+            assert seen[0] == entry, f"{part} has fingers of two kinds"
+            assert int(finger) == seen[1]
+            seen[1] += 1
+    assert ports and parts, f"{NETLIST} holds no comparator"
+    return ports, {part: (*entry, count) for part, (entry, count) in parts.items()}
+
+
+def devices(design):
+    return {name: instance for name, instance in design.virtual_instances.items()
+            if instance.cellname in TRANSISTORS}
+
+
+# ----------------------------------------------------------------------------
+# Device list
+# ----------------------------------------------------------------------------
+
+def test_devices_match_the_netlist(drawn):
+    _, parts = netlist()
+    found = {}
+    for name, instance in devices(drawn).items():
+        p = instance.params
+        found[name] = ((p["d"], p["g"], p["s"], p["b"]), f"sky130_fd_pr__{instance.cellname}",
+                       float(p["w"]), float(p["l"]), p["nf"])
+    assert found == parts
+
+
+def test_ports_match_the_netlist(drawn):
+    ports, _ = netlist()
+    assert cells.COMPARATOR_PORTS == ports
+    assert sorted(drawn.pins) == sorted(ports)
+    assert all(pin.netname == name for name, pin in drawn.pins.items())
+
+
+def test_sizes_come_from_the_design_table(table):
+    changed = copy.deepcopy(table)
+    changed["comparator"]["sizes"]["m17"]["nf"] = 6
+    design = cells.comparator(changed)
+    assert devices(design)["M17A"].params["nf"] == 6
+    assert devices(design)["M17B"].params["nf"] == 6
+
+
+def test_logic_devices_at_one_micron(drawn):
+    for name in ("MNA", "MPA", "MNB", "MPB"):
+        assert float(devices(drawn)[name].params["l"]) >= 1.0
+
+
+# ----------------------------------------------------------------------------
+# Arrangement
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("side_a, side_b", [("M15A", "M15B"), ("M16A", "M16B")])
+def test_pairs_a_b_over_b_a(drawn, side_a, side_b):
+    placed = devices(drawn)
+    rows = [[f"{side_a}_1", f"{side_b}_1"], [f"{side_b}_2", f"{side_a}_2"]]
+    for row in rows:
+        assert placed[row[0]].xy[0] < placed[row[1]].xy[0]
+        assert placed[row[0]].xy[1] == placed[row[1]].xy[1]
+    assert placed[rows[0][0]].xy[1] < placed[rows[1][0]].xy[1]
+    assert [placed[name].xy[0] for name in rows[0]] == [placed[name].xy[0] for name in rows[1]]
+    assert rows in drawn.params[DECLARATION]["arrays"]
+
+
+def test_centroid_rows_for_four_parts():
+    assert cells.centroid_rows(["A1", "A2", "A3", "A4"], ["B1", "B2", "B3", "B4"]) == [
+        ["A1", "B1", "A3", "B3"], ["B2", "A2", "B4", "A4"]]
+
+
+def test_load_nodes_short_and_apart(drawn):
+    routing = drawn.params["routing"]
+    for net in ("DA", "DB", "OA", "OB", "OUTP", "OUTN"):
+        track = routing[net]["track"]
+        assert track["x1"] - track["x0"] < 25000, f"the {net} track runs {track['x1'] - track['x0']} nm"
+    da, db = routing["DA"]["track"], routing["DB"]["track"]
+    if da["x0"] < db["x1"] and db["x0"] < da["x1"]:
+        assert abs(da["y"] - db["y"]) > TRACK_PITCH
+
+
+def test_mirrored_sides_get_mirrored_tracks(drawn):
+    routing = drawn.params["routing"]
+    for side_a, side_b in (("DA", "DB"), ("OA", "OB"), ("GA", "GB"), ("NA", "NB")):
+        a, b = routing[side_a]["track"], routing[side_b]["track"]
+        assert abs((a["x1"] - a["x0"]) - (b["x1"] - b["x0"])) <= 2 * COLUMN_PITCH, (side_a, side_b)
+
+
+def test_every_gate_on_the_source_side(drawn):
+    sides = {name: instance.params["gate_side"] for name, instance in devices(drawn).items()}
+    assert set(sides.values()) == {"source"}
+    assert {"M15A_1", "M15B_2", "M16A_1", "M16B_2", "MUA", "MUB"} <= set(sides)
+
+
+@pytest.mark.parametrize("part", ["M15A_1", "M15B_2", "M16A_2", "M16B_1", "MUA", "MUB"])
+def test_long_gates_clear_of_their_drain_strap(drawn, part):
+    instance = devices(drawn)[part]
+    shapes = instance.native_elements.values()
+    drains = [np.sort(np.asarray(r.xy), axis=0) for r in shapes
+              if list(r.layer) == ["met1", "drawing"] and r.netname == instance.params["d"]]
+    gates = [np.sort(np.asarray(r.xy), axis=0) for r in shapes
+             if list(r.layer) == ["poly", "drawing"] and r.netname == instance.params["g"]]
+    assert drains and gates
+    for gate in gates:
+        for drain in drains:
+            assert gate[1][1] < drain[0][1] or drain[1][1] < gate[0][1] or \
+                gate[1][0] <= drain[0][0] or drain[1][0] <= gate[0][0]
+
+
+def test_unringed_rows_start_their_diffusion_at_one_height(drawn):
+    rows = {}
+    for name, instance in devices(drawn).items():
+        if instance.params.get("well") == "own":
+            continue
+        geometry = MosGeometry(instance.cellname.split("_")[0], instance.params)
+        mirrored = -1 if instance.transform == "MX" else 1
+        edge = instance.xy[1] + mirrored * geometry.diff_bottom
+        rows.setdefault(int(instance.xy[1]), set()).add(int(edge))
+    assert len(rows) == 2
+    assert all(len(edges) == 1 for edges in rows.values())
+
+
+def test_bulk_driven_parts_declared_with_rings_and_dummies(drawn):
+    _, parts = netlist()
+    wells_off_supply = sorted(part for part, (nets, model, *_) in parts.items()
+                              if model.endswith("pfet_01v8_lvt") and nets[3] != "VDD")
+    assert sorted(drawn.params[DECLARATION]["bulk_driven"]) == wells_off_supply
+    rings = [instance for instance in drawn.virtual_instances.values() if instance.cellname == "guard_ring"]
+    assert len(rings) == len(wells_off_supply)
+    for name in wells_off_supply:
+        assert devices(drawn)[name].params["dummies"] == 1
+
+
+def test_other_pfets_share_the_supply_well(drawn):
+    wells = [rect for rect in drawn.rects.values() if list(rect.layer) == ["nwell", "drawing"]]
+    assert [rect.netname for rect in wells] == ["VDD"]
+
+
+# ----------------------------------------------------------------------------
+# Refused tables
+# ----------------------------------------------------------------------------
+
+def test_missing_size_is_refused(table):
+    changed = copy.deepcopy(table)
+    del changed["comparator"]["sizes"]["m23"]
+    with pytest.raises(LayoutError, match="no comparator size m23"):
+        cells.comparator(changed)
+
+
+def test_missing_sizes_table_is_refused():
+    with pytest.raises(LayoutError, match="no \\[comparator.sizes\\]"):
+        cells.comparator({"point": {"ib_na": 5.0}})
+
+
+@pytest.mark.parametrize("parts, words", [(3, "even and equal"), (0, "parts = 0"), ("two", "parts = 'two'")])
+def test_pair_parts_refused(table, parts, words):
+    changed = copy.deepcopy(table)
+    changed["comparator"]["sizes"]["m15"]["parts"] = parts
+    with pytest.raises(LayoutError, match=words):
+        cells.comparator(changed)
+
+
+# ----------------------------------------------------------------------------
+# GDS
+# ----------------------------------------------------------------------------
+
+def test_writes_gds_with_every_port_labelled(drawn, tmp_path):
+    path = write_gds(drawn, tmp_path / "adsm_comparator.gds", "adsm_comparator")
+    layout = kdb.Layout()
+    layout.read(str(path))
+    (top,) = layout.top_cells()
+    assert top.name == "adsm_comparator"
+    labels = set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels.add((info.layer, info.datatype, shape.text.string))
+    label_layer = gds_layer(("met3", "label"))
+    assert labels == {(*label_layer, port) for port in cells.COMPARATOR_PORTS}
+    box = top.bbox()
+    assert box.width() > 0 and box.height() > 0

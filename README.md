@@ -1,0 +1,59 @@
+<!-- ======================================================================
+     README.md    first page of the nilwatt-sizer datasheet
+     ====================================================================== -->
+
+# nilwatt-sizer
+
+## 1. Design
+
+nilwatt-sizer is a Python package and command, `nilwatt`, that sizes sub-0.5 V
+bulk-driven analog cells on SKY130 from the kit's own device models, emits
+their SPICE netlists and ngspice benches from Jinja2 templates, draws their
+layouts with laygo2, and hands the result to the machine's sign-off command.
+It proves itself on one block, the fully differential asynchronous
+delta-sigma modulator of *A 0.3-V 37-nW 53-dB SNDR Asynchronous Delta-Sigma
+Modulator in 0.18-um CMOS* (Kulej, Khateb and Ferreira): a bulk-driven Gm-C
+integrator with its common-mode feedback, a tail-less hysteretic comparator
+and a switched-current 1-bit DAC in a loop, with a nanoampere reference
+beside it. The hysteretic comparator, `adsm_comparator`, is the first cell
+built; the parts not built yet are listed in `signoff/pending`.
+
+## 2. Tools
+
+The project runs on the tools below. `.ci/run` checks that they are on the
+machine and installs the Python packages into `.venv` inside the clone.
+
+| Tool | Use |
+|---|---|
+| Python 3.11 with numpy, scipy, sympy, jinja2, spicelib, laygo2 0.6.9, pyyaml, klayout, matplotlib, pytest | the `nilwatt` package and its tests |
+| ngspice 45 | every simulation, one thread a run |
+| Magic and netgen | extraction and LVS, inside the sign-off command |
+| KLayout | the kit's DRC deck, inside the sign-off command |
+| OpenVAF | the Verilog-A view, in a later step |
+| `signoff` | the project's sign-off, configured in `signoff/adsm.toml` |
+
+The last line of `signoff run` decides. Only `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`, and the design is not signed off.
+
+Layouts are drawn in laygo2's database with the project's own SKY130
+technology. laygo2 writes GDS through gdspy, a compiled package, so the
+project writes GDS with its own writer on `klayout.db`, fed from laygo2's
+database; laygo2 also imports yaml and matplotlib without declaring them,
+which is why both are listed.
+
+## 3. Commands
+
+`make` runs the main job on the design point embedded in `design/adsm.toml`:
+it emits the netlists and benches, lays out the cells into `build/gds/`, and
+runs the comparator bench at tt, printing the hysteresis `h_mv` and the
+delays `tau10_us` to `tau300_us` among its figures.
+
+    make
+
+`make test` runs what CI runs: it builds every netlist and layout from
+source, runs the tests, runs `signoff run signoff/adsm.toml` whole, prints
+`signoff/pending` and the core-minutes that each bench and check took, and
+fails when signoff fails.
+
+    make test
