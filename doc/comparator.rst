@@ -112,3 +112,115 @@ of the width and length given.
      - nfet and pfet
      - 1 x 1
      - 1 each
+
+4. Performance
+--------------
+
+The figures below were measured by ``signoff run signoff/adsm.toml``, as
+``make test`` runs it on a clean clone, on the netlist that signoff extracts
+from the layout, at the nine corners of the specification. H is half the
+width of the hysteresis loop, tau10 the delay of the worse edge at an
+overdrive of 10 mV past a trip point, and the currents are means over the
+bench's triangle, IB left out. Every comparator row holds at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - H (mV)
+     - tau10 (us)
+     - tau300 (us)
+     - Supply (nA)
+     - INP (pA)
+     - INN (pA)
+   * - tt
+     - 11.05
+     - 56.0
+     - 18.6
+     - 27.9
+     - 0.98
+     - 0.98
+   * - ss_cold_low
+     - 13.85
+     - 97.8
+     - 22.6
+     - 12.0
+     - -1.69
+     - -1.69
+   * - ss_cold_high
+     - 11.65
+     - 60.9
+     - 19.1
+     - 29.9
+     - 2.86
+     - 2.86
+   * - ss_hot_low
+     - 9.85
+     - 54.4
+     - 13.8
+     - 29.2
+     - -7.39
+     - -7.39
+   * - ss_hot_high
+     - 9.98
+     - 56.0
+     - 21.1
+     - 27.4
+     - -2.48
+     - -2.48
+   * - ff_cold_low
+     - 10.05
+     - 55.6
+     - 16.2
+     - 28.8
+     - -0.88
+     - -0.88
+   * - ff_cold_high
+     - 11.45
+     - 58.7
+     - 29.1
+     - 26.9
+     - 3.98
+     - 3.99
+   * - ff_hot_low
+     - 9.42
+     - 30.2
+     - 7.4
+     - 45.0
+     - -6.61
+     - -6.61
+   * - ff_hot_high
+     - 9.72
+     - 31.6
+     - 10.2
+     - 45.8
+     - -1.79
+     - -1.79
+
+The delay at ss_cold_low lies 2.2 us inside its 100 us row, and it is the
+cell's narrowest margin. Wiring on the load nodes DA and DB sets most of it:
+the first drawing, with long channel tracks and the gate bar of every device
+above its drain strap, gave 212 us there. The cell is 5281.7 um2.
+
+5. Known limits
+---------------
+
+At ss_cold_low the gate servos cannot hold IB: the pfets need more than
+0.4 V of drive there, so GA and GB sit at ground, MKA and MKB leave
+saturation, and M15 and M16 carry what full drive gives, about 1.5 nA each.
+The comparator still meets its rows there, but the window check of the
+architecture's section 7.5 would flag these devices, and it stands open in
+``signoff/pending``.
+
+The crossing corners, sf and fs at both supplies and temperatures, were run
+once on the schematic with ``design/crossings.py`` (table
+``doc/crossings_comparator.rst``). Five of the eight miss a row: H grows
+past 15 mV where the nfets are fast and the pfets slow at 85 C and where the
+pfets are fast at -20 C and 0.40 V, it falls to 3.5 mV at sf_hot_high, and
+at fs_cold_low the loop loses its hysteresis. They stand open in
+``signoff/pending`` until the comparator is mended for them.
+
+The delay does not always fall with the overdrive: at ff_cold_high the
+300 mV step is slower than the 100 mV one, since so large a step moves the
+wells of the pair 150 mV each way and takes the gate servos out of their
+range for a while.
