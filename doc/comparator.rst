@@ -221,6 +221,6 @@ at fs_cold_low the loop loses its hysteresis. They stand open in
 ``signoff/pending`` until the comparator is mended for them.
 
 The delay does not always fall with the overdrive: at ff_cold_high the
-300 mV step is slower than the 100 mV one, since so large a step moves the
-wells of the pair 150 mV each way and takes the gate servos out of their
-range for a while.
+300 mV step is slower than the 100 mV one. So large a step moves the wells
+of the pair by 150 mV each way; its cause inside the cell has not been
+traced.
