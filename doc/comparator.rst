@@ -16,7 +16,7 @@ beside M15B, whose well is the opposite input and whose gate it shares. A
 servo holds the current of each boosting device at IB: its drain current
 flows into the sense diode M17, is mirrored by M19 into the pfet diode M20,
 and M21 copies it onto the gate node GA (or GB) against the fixed sink MKA
-(or MKB), a quarter of IB mirrored from the IB input diode MIB. A rise of
+(or MKB), a copy of IB from the IB input diode MIB. A rise of
 INN lowers M16A's current, the servo lowers GA to restore it, and M15A sees
 that change on its gate as well as its own input on its well, so the pair's
 transconductance doubles and the common mode of the inputs cancels.
@@ -83,15 +83,15 @@ of the width and length given.
    * - M19A, M19B
      - servo mirrors
      - 1 x 1
-     - 2
+     - 8
    * - M20A, M20B and M21A, M21B
      - servo pfet mirrors
-     - 0.42 x 4
-     - 1
+     - 1 x 8
+     - 4
    * - MKA, MKB
      - servo sinks
      - 1 x 4
-     - 1
+     - 4
    * - M22A, M22B
      - load diodes
      - 1 x 0.5
@@ -117,11 +117,11 @@ of the width and length given.
 --------------
 
 The figures below were measured by ``signoff run signoff/adsm.toml``, as
-``make test`` runs it on a clean clone, on the netlist that signoff extracts
-from the layout, at the nine corners of the specification. H is half the
-width of the hysteresis loop, tau10 the delay of the worse edge at an
-overdrive of 10 mV past a trip point, and the currents are means over the
-bench's triangle, IB left out. Every comparator row holds at every corner.
+``make test`` runs it, on the netlist that signoff extracts from the layout,
+at the nine corners of the specification. H is half the width of the
+hysteresis loop, tau10 the delay of the worse edge at an overdrive of 10 mV
+past a trip point, and the currents are means over the bench's triangle, IB
+left out. Every comparator row holds at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -134,73 +134,82 @@ bench's triangle, IB left out. Every comparator row holds at every corner.
      - INP (pA)
      - INN (pA)
    * - tt
-     - 11.05
-     - 56.0
-     - 18.6
-     - 27.9
-     - 0.98
-     - 0.98
+     - 10.90
+     - 36.3
+     - 32.1
+     - 42.3
+     - 1.05
+     - 1.05
    * - ss_cold_low
-     - 13.85
-     - 97.8
-     - 22.6
-     - 12.0
-     - -1.69
-     - -1.69
+     - 13.90
+     - 96.1
+     - 22.9
+     - 12.9
+     - -1.51
+     - -1.50
    * - ss_cold_high
-     - 11.65
-     - 60.9
-     - 19.1
-     - 29.9
-     - 2.86
-     - 2.86
+     - 11.50
+     - 41.2
+     - 38.9
+     - 42.9
+     - 3.01
+     - 3.01
    * - ss_hot_low
-     - 9.85
-     - 54.4
-     - 13.8
-     - 29.2
-     - -7.39
-     - -7.39
+     - 9.55
+     - 33.6
+     - 25.8
+     - 42.4
+     - -7.94
+     - -7.94
    * - ss_hot_high
-     - 9.98
-     - 56.0
-     - 21.1
-     - 27.4
-     - -2.48
-     - -2.48
+     - 9.70
+     - 37.5
+     - 38.6
+     - 42.0
+     - -3.05
+     - -3.05
    * - ff_cold_low
-     - 10.05
-     - 55.6
-     - 16.2
-     - 28.8
-     - -0.88
-     - -0.88
+     - 9.97
+     - 35.7
+     - 26.6
+     - 43.8
+     - -0.80
+     - -0.80
    * - ff_cold_high
-     - 11.45
-     - 58.7
-     - 29.1
-     - 26.9
-     - 3.98
-     - 3.99
+     - 11.37
+     - 40.1
+     - 45.5
+     - 42.3
+     - 4.07
+     - 4.07
    * - ff_hot_low
-     - 9.42
-     - 30.2
-     - 7.4
-     - 45.0
-     - -6.61
-     - -6.61
+     - 9.12
+     - 25.0
+     - 10.1
+     - 62.8
+     - -7.18
+     - -7.18
    * - ff_hot_high
-     - 9.72
-     - 31.6
-     - 10.2
-     - 45.8
-     - -1.79
-     - -1.79
+     - 9.43
+     - 27.1
+     - 13.6
+     - 64.8
+     - -2.36
+     - -2.36
 
-The delay at ss_cold_low lies 2.2 us inside its 100 us row, and it is the
+The delay at ss_cold_low lies 3.9 us inside its 100 us row, and it is the
 cell's narrowest margin. Wiring on the load nodes DA and DB sets most of it:
 the first drawing, with long channel tracks and the gate bar of every device
-above its drain strap, gave 212 us there. The cell is 5281.7 um2.
+above its drain strap, gave 212 us there. The cell is 8371.7 um2.
+
+The same run draws twenty fixed-seed mismatch samples at tt, printed by the
+stretch row ``comparator_hysteresis_mismatch``. Their H has a mean of
+9.6 mV and a standard deviation of 5.2 mV, from 0.24 to 19.1 mV, with 7 of
+the 20 outside the 5 to 15 mV of the corner row. The centre of the loop, the
+comparator's offset, has a standard deviation of 13.3 mV. Schematic runs of
+the same kind put most of the spread of H on the small load devices M22 and
+M23, and most of the offset, before the servo mirrors M20 and M21 were made
+larger, on those mirrors.
 
 5. Known limits
 ---------------
@@ -214,13 +223,20 @@ architecture's section 7.5 would flag these devices, and it stands open in
 
 The crossing corners, sf and fs at both supplies and temperatures, were run
 once on the schematic with ``design/crossings.py`` (table
-``doc/crossings_comparator.rst``). Five of the eight miss a row: H grows
+``doc/crossings_comparator.rst``). Six of the eight miss a row: H grows
 past 15 mV where the nfets are fast and the pfets slow at 85 C and where the
-pfets are fast at -20 C and 0.40 V, it falls to 3.5 mV at sf_hot_high, and
-at fs_cold_low the loop loses its hysteresis. They stand open in
+pfets are fast at -20 C and 0.40 V, it falls to 3.3 to 4.3 mV where the
+nfets are slow and the pfets fast at 85 C, and at fs_cold_low the loop
+loses its hysteresis. They stand open in
 ``signoff/pending`` until the comparator is mended for them.
 
-The delay does not always fall with the overdrive: at ff_cold_high the
-300 mV step is slower than the 100 mV one. So large a step moves the wells
-of the pair by 150 mV each way; its cause inside the cell has not been
-traced.
+The spread of H under mismatch is far wider than the corner row allows, and
+no binding row holds the comparator over mismatch yet. Halving it would take
+load devices about four times larger, whose capacitance on DA and DB the
+delay at ss_cold_low cannot afford at the present currents; it stands open
+in ``signoff/pending``.
+
+The delay does not always fall with the overdrive: at ff_cold_high,
+ss_cold_high and ss_hot_high the 300 mV step is as slow as the 10 mV one or
+slower. So large a step moves the wells of the pair by 150 mV each way; its
+cause inside the cell has not been traced.

@@ -46,9 +46,9 @@ pipe and the comparator cell.
      - high
      - No pfet diode sets a current in the comparator. The gates of the
        bulk-driven devices M16A and M16B are servoed through M17, M19, M20
-       and M21 until each carries IB, four times the copy that MKA and MKB
-       sink, so a gate sits near ground at ss_cold_low and within a few tens
-       of millivolts of VDD at ff_hot_high. Logic devices use L of 1 um.
+       and M21 until each carries the copy of IB that MKA and MKB sink, so a
+       gate sits near ground at ss_cold_low and within a few tens of
+       millivolts of VDD at ff_hot_high. Logic devices use L of 1 um.
      - The rows ``comparator_current`` (every corner) and
        ``comparator_current_nominal`` (tt) on the extracted netlist. The
        sizing tool's corner-window check is not built yet and stands as a

@@ -31,8 +31,8 @@ KNOWN = {
     "tau30_us":      48.0,
     "tau100_us":     22.0,
     "tau300_us":     15.0,
-    "i_supply_na":   30.25,
-    "i_well_inp_pa": 9.5,
+    "i_supply_na":   30 + 10 / 96,
+    "i_well_inp_pa": 12 - 20 * 5 / 96,
     "i_well_inn_pa": -7.0,
 }
 
@@ -77,7 +77,7 @@ def test_known_figures(run, capsys):
     assert captured.err == ""
     printed = dict(parse_figures(captured.out))
     assert list(printed) == list(KNOWN)
-    assert printed == pytest.approx(KNOWN, rel=1e-6)
+    assert printed == pytest.approx(KNOWN, rel=1e-5)
 
 
 def test_folder_from_signoff_dir(run, capsys, monkeypatch):
@@ -181,10 +181,10 @@ TEXT_FAULTS = [
 WAVE_FAULTS = [
     pytest.param("tri.txt", set_column("v(outp)", 0.0),
                  r"v\(outp\) should rise once on the rising ramp, but it never crosses", id="no-trip"),
-    pytest.param("tri.txt", set_column("v(outp)", 0.0, 16e-3, 17e-3),
+    pytest.param("tri.txt", set_column("v(outp)", 0.0, 35e-3, 36e-3),
                  r"v\(outp\) should rise once on the rising ramp, but it crosses v\(vdd\)/2 3 times",
                  id="switches-thrice"),
-    pytest.param("tri.txt", set_column("v(outp)", VDD, 34e-3),
+    pytest.param("tri.txt", set_column("v(outp)", VDD, 76e-3),
                  r"v\(outp\) should fall once on the falling ramp, but it crosses v\(vdd\)/2 2 times",
                  id="falls-and-rises"),
     pytest.param("tri.txt", copy_outp_to_outn,

@@ -27,10 +27,12 @@ VCM   cm   0   {vdd-cm_offset}
 * ----------------------------------------------------------------------------
 * Differential input
 * ----------------------------------------------------------------------------
-* The ramp runs at 2.5 mV/ms, slow enough that a 100 us delay shifts a trip
-* point by 0.25 mV. The step segment rises at 200 us and falls at 600 us.
+* The ramp spans 60 mV each way, so that a mismatch sample's offset keeps
+* both trip points inside it, and runs at 2.5 mV/ms, slow enough that a
+* 100 us delay shifts a trip point by 0.25 mV. The step segment rises at
+* 200 us and falls at 600 us.
 
-VTRI  tri  0   pwl(0 -25m 1m -25m 21m 25m 41m -25m)
+VTRI  tri  0   pwl(0 -60m 1m -60m 49m 60m 97m -60m)
 VSTEP step 0   pwl(0 0 200u 0 200.1u 1 600u 1 600.1u 0 1m 0)
 BVID  vid  0   v={ramp}*v(tri)+(1-{ramp})*({low}+({high}-{low})*v(step))
 BINP  inpd 0   v=v(cm)+v(vid)/2
@@ -49,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 
 * trip points
-tran 20u 41m 0 20u
+tran 20u 97m 0 20u
 wrdata tri.txt v(vid) v(outp) v(outn) v(vdd) i(vdd) i(vwp) i(vwn)
 meas tran trip_rise find v(vid) when v(outp)=v(half) rise=1
 meas tran trip_fall find v(vid) when v(outp)=v(half) fall=1

@@ -23,8 +23,8 @@ TOLERANCE  = 0.10
 # The triangle is held until HOLD, peaks at PEAK and ends at TRIANGLE_END.
 # The step runs end at STEP_END. Both follow the bench deck.
 HOLD         = 1e-3
-PEAK         = 21e-3
-TRIANGLE_END = 41e-3
+PEAK         = 49e-3
+TRIANGLE_END = 97e-3
 STEP_END     = 1e-3
 
 

@@ -11,8 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
+from nilwatt.analysis.comparator import HOLD, PEAK, TRIANGLE_END
+
 HEADER = ("time", "v(vid)", "v(outp)", "v(outn)", "v(vdd)", "i(vdd)", "i(vwp)", "i(vwn)")
 VDD    = 0.45
+SPAN   = 60e-3
+SLOPE  = 2.5
 SIDE   = 1e-9
 
 # Trip points of OUTP in V, and the OUTN edges just after them
@@ -54,13 +58,13 @@ def write(folder, name, time, vid, outp, outn, supply, inp, inn):
 # ----------------------------------------------------------------------------
 
 def triangle(folder):
-    rise = 1e-3 + (UPPER + 25e-3) / 2.5
-    fall = 21e-3 + (25e-3 - LOWER) / 2.5
+    rise = HOLD + (UPPER + SPAN) / SLOPE
+    fall = PEAK + (SPAN - LOWER) / SLOPE
     currents = (1e-3, 5e-3, 6e-3, 25e-3, 30e-3)
-    time = grid(100e-6, 41e-3, extra=[np.arange(5e-3, 6e-3, 10e-6)],
+    time = grid(100e-6, TRIANGLE_END, extra=[np.arange(5e-3, 6e-3, 10e-6)],
                 edges=(rise, fall, rise + OUTN_LAG[0], fall + OUTN_LAG[1], *currents))
 
-    vid = np.interp(time, [0, 1e-3, 21e-3, 41e-3], [-25e-3, -25e-3, 25e-3, -25e-3])
+    vid = np.interp(time, [0, HOLD, PEAK, TRIANGLE_END], [-SPAN, -SPAN, SPAN, -SPAN])
     outp = VDD * pulse(time, rise, fall)
     outn = VDD * (1 - pulse(time, rise + OUTN_LAG[0], fall + OUTN_LAG[1]))
 
