@@ -14,7 +14,7 @@ NILWATT = $(RUN) -m nilwatt
 SIGNED  = build/signoff/$(basename $(notdir $(CONFIG)))
 
 .NOTPARALLEL:
-.PHONY: all emit layout bench signoff test
+.PHONY: all emit layout bench signoff characterise test
 
 all: emit layout bench
 
@@ -34,6 +34,10 @@ bench:
 signoff:
 	signoff run $(CONFIG)
 
+# Remake every device table and figure, about 10 core-minutes.
+characterise:
+	$(NILWATT) characterise
+
 # ----------------------------------------------------------------------------
 # Tests run by CI
 # ----------------------------------------------------------------------------
@@ -43,6 +47,7 @@ signoff:
 test:
 	$(NILWATT) emit --design $(DESIGN)
 	$(NILWATT) layout --design $(DESIGN)
+	$(NILWATT) characterise --check
 	$(RUN) -m pytest -q tests
 	@verdict=0; signoff run $(CONFIG) || verdict=$$?; \
 	echo "open items in signoff/pending"; \

@@ -100,6 +100,18 @@ def bench(args, kit):
     return 0
 
 
+def characterise(args, kit):
+    from nilwatt.devices import characterise as devices
+    if args.plots:
+        from nilwatt.devices.plots import draw
+        for path in draw(Path(args.out)):
+            print(f"wrote {_shown(path)}")
+        return 0
+    if args.check:
+        return devices.check(kit, Path(args.out), args.workers)
+    return devices.characterise(kit, Path(args.out), args.workers)
+
+
 def budget(args, kit):
     text, within = budget_report(args.folder)
     print(text)
@@ -130,6 +142,14 @@ def parser():
     one.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic")
     one.add_argument("--config", default=CONFIG, help=f"sign-off configuration (default {CONFIG})")
     one.set_defaults(run=bench)
+
+    one = commands.add_parser("characterise", help="device tables from the kit models, or their check")
+    one.add_argument("--out", default="data/devices", help="table folder (default data/devices)")
+    one.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice runs side by side")
+    one.add_argument("--check", action="store_true",
+                     help="regenerate tt, 27 C at two lengths and compare with the tables within 1 %%")
+    one.add_argument("--plots", action="store_true", help="redraw the datasheet figures from the tables only")
+    one.set_defaults(run=characterise)
 
     one = commands.add_parser("budget", help="core-minutes of a finished signoff run")
     one.add_argument("folder", nargs="?", default=SIGNOFF_RUN, help=f"its output folder (default {SIGNOFF_RUN})")

@@ -5,6 +5,7 @@
 import concurrent.futures
 import os
 import re
+import resource
 import shutil
 import subprocess
 from dataclasses import dataclass
@@ -93,9 +94,10 @@ class Job:
 
 @dataclass(frozen=True)
 class Result:
-    folder:  Path
-    log:     Path
-    figures: tuple
+    folder:      Path
+    log:         Path
+    figures:     tuple
+    cpu_seconds: float = 0.0
 
     @property
     def values(self) -> dict:
@@ -119,12 +121,17 @@ def run(job: Job) -> Result:
         raise SpiceError("ngspice is not on PATH")
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "OMP_NUM_THREADS": "1"}
 
+    # Take CPU time from the children's usage, since ngspice 45 prints only
+    # elapsed time. A process pool's worker runs one job at a time, so the
+    # difference is this run's alone; under threads it would count overlaps.
+    before = _children_cpu()
     with open(log, "wb") as stream:
         try:
             done = subprocess.run(argv, cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                                   stdout=stream, stderr=subprocess.STDOUT, timeout=job.minutes * 60)
         except subprocess.TimeoutExpired:
             raise SpiceError(f"ngspice had not finished after {job.minutes:g} minutes; see {log}") from None
+    cpu = _children_cpu() - before
     text = log.read_text(errors="replace")
 
     # judge the log
@@ -135,7 +142,12 @@ def run(job: Job) -> Result:
         raise SpiceError(f"ngspice exited with {done.returncode}; see {log}")
     if "Doing analysis at TEMP" not in text:
         raise SpiceError(f"ngspice ran no analysis; see {log}")
-    return Result(folder, log, tuple(parse_figures(text, str(log), job.may_fail)))
+    return Result(folder, log, tuple(parse_figures(text, str(log), job.may_fail)), cpu)
+
+
+def _children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # ----------------------------------------------------------------------------

@@ -52,8 +52,13 @@ delays `tau10_us` to `tau300_us` among its figures.
     make
 
 `make test` runs what CI runs: it builds every netlist and layout from
-source, runs the tests, runs `signoff run signoff/adsm.toml` whole, prints
-`signoff/pending` and the core-minutes that each bench and check took, and
-fails when signoff fails.
+source, regenerates a short subset of the device tables and compares it with
+the committed ones within 1 %, runs the tests, runs
+`signoff run signoff/adsm.toml` whole, prints `signoff/pending` and the
+core-minutes that each bench and check took, and fails when signoff fails.
 
     make test
+
+The device tables in `data/devices` and their datasheet section
+`doc/devices.rst` come from the kit's models through `make characterise`,
+which takes about 10 core-minutes and is not part of CI.
