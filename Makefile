@@ -14,7 +14,7 @@ NILWATT = $(RUN) -m nilwatt
 SIGNED  = build/signoff/$(basename $(notdir $(CONFIG)))
 
 .NOTPARALLEL:
-.PHONY: all emit layout bench signoff characterise test
+.PHONY: all emit layout bench signoff characterise compare test
 
 all: emit layout bench
 
@@ -38,12 +38,17 @@ signoff:
 characterise:
 	$(NILWATT) characterise
 
+# Predictions beside ngspice, after a signoff run, into doc/compare.rst.
+compare:
+	$(NILWATT) compare
+
 # ----------------------------------------------------------------------------
 # Tests run by CI
 # ----------------------------------------------------------------------------
 
-# Print the open items and the budget whatever the verdict, then fail with
-# signoff's exit code, or with the budget's where signoff passed.
+# Print the open items, the budget and the comparison whatever the verdict,
+# then fail with signoff's exit code, or else the budget's, or else the
+# comparison's.
 test:
 	$(NILWATT) emit --design $(DESIGN)
 	$(NILWATT) layout --design $(DESIGN)
@@ -53,5 +58,7 @@ test:
 	echo "open items in signoff/pending"; \
 	if [ -f signoff/pending ]; then cat signoff/pending; else echo "signoff/pending is absent"; fi; \
 	budget=0; $(NILWATT) budget $(SIGNED) || budget=$$?; \
+	compared=0; $(NILWATT) compare || compared=$$?; \
 	if [ $$verdict -ne 0 ]; then exit $$verdict; fi; \
-	exit $$budget
+	if [ $$budget -ne 0 ]; then exit $$budget; fi; \
+	exit $$compared

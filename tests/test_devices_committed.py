@@ -9,7 +9,8 @@ import pytest
 
 from nilwatt import kit as kits
 from nilwatt.devices.extract import GM_ID_TOLERANCE, GMB_N_TOLERANCE, GMB_STEP_TOLERANCE, PELGROM_TOLERANCE
-from nilwatt.devices.lookup import DeviceTables
+from nilwatt.devices import DeviceError
+from nilwatt.devices.lookup import DeviceTables, pair_av
 from nilwatt.devices.tables import FOLDER, file_name, read_table
 from nilwatt.spice import Job, run
 
@@ -87,3 +88,10 @@ def test_table_rows_against_an_operating_point(tmp_path):
     assert pfet.with_well("gmb_gm", "tt", 27, l=1, vgs=0.3, vsb=-0.1) == pytest.approx(
         values["gmbs_b"] / values["gm_b"], rel=1e-3)
     assert pfet.with_well("id_w_a_um", "tt", 27, l=1, vgs=0.3, vsb=-0.1) == pytest.approx(values["id_b"], rel=1e-3)
+
+
+def test_pair_av_lookup():
+    fits = {(row["device"], row["process"], row["temp_c"]): row["av_mv_um"] for row in table("pelgrom_fit")}
+    assert pair_av("pfet_01v8_lvt", "ss", -20) == fits[("pfet_01v8_lvt", "ss", -20.0)]
+    with pytest.raises(DeviceError, match="no nfet_01v8_lvt at tt, 30 C"):
+        pair_av("nfet_01v8_lvt", "tt", 30)

@@ -46,9 +46,9 @@ def cpu_seconds(log: Path) -> float:
     return max(found)
 
 
-def read_report(folder: Path) -> dict:
-    """{check: wall seconds} from report.json."""
-    path = folder / "report.json"
+def report_checks(folder: Path) -> tuple:
+    """(path, {check: entry}) of the report.json of a finished signoff run."""
+    path = Path(folder) / "report.json"
     try:
         report = json.loads(path.read_text())
     except FileNotFoundError:
@@ -58,6 +58,12 @@ def read_report(folder: Path) -> dict:
     checks = report.get("checks") if isinstance(report, dict) else None
     if not isinstance(checks, dict) or not checks:
         raise BudgetError(f"{path} holds no checks")
+    return path, checks
+
+
+def read_report(folder: Path) -> dict:
+    """{check: wall seconds} from report.json."""
+    path, checks = report_checks(folder)
     seconds = {}
     for name, check in checks.items():
         value = check.get("seconds") if isinstance(check, dict) else None

@@ -112,6 +112,11 @@ def characterise(args, kit):
     return devices.characterise(kit, Path(args.out), args.workers)
 
 
+def compare(args, kit):
+    from nilwatt.compare import compare as run_compare
+    return run_compare(Path.cwd(), args.only, Path(args.signoff), Path(args.pending), Path(args.design), args.workers)
+
+
 def budget(args, kit):
     text, within = budget_report(args.folder)
     print(text)
@@ -150,6 +155,14 @@ def parser():
                      help="regenerate tt, 27 C at two lengths and compare with the tables within 1 %%")
     one.add_argument("--plots", action="store_true", help="redraw the datasheet figures from the tables only")
     one.set_defaults(run=characterise)
+
+    one = commands.add_parser("compare", help="the equation engine's predictions beside ngspice, into doc/compare.rst")
+    one.add_argument("--only", nargs="+", default=(), metavar="ROW", help="these rows alone, without writing the page")
+    one.add_argument("--signoff", default=SIGNOFF_RUN, help=f"a finished signoff run (default {SIGNOFF_RUN})")
+    one.add_argument("--pending", default="signoff/pending", help="the open items (default signoff/pending)")
+    one.add_argument("--design", default=DESIGN, help=f"design point (default {DESIGN})")
+    one.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice runs side by side")
+    one.set_defaults(run=compare)
 
     one = commands.add_parser("budget", help="core-minutes of a finished signoff run")
     one.add_argument("folder", nargs="?", default=SIGNOFF_RUN, help=f"its output folder (default {SIGNOFF_RUN})")

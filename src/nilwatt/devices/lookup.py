@@ -122,3 +122,12 @@ class DeviceTables:
                               f"L {l:g} um, which spans {math.exp(densities[0]):.3g} to {math.exp(densities[-1]):.3g}")
         return float(np.interp(wanted, densities, gates))
 
+
+
+def pair_av(name: str, process: str, temp: float, folder: Path = FOLDER) -> float:
+    """The fitted pair AV of a device at one process and temperature, in mV um."""
+    catalogue_entry(name)
+    for row in read_table(Path(folder) / file_name("pelgrom_fit"), "pelgrom_fit"):
+        if row["device"] == name and row["process"] == process and row["temp_c"] == float(temp):
+            return row["av_mv_um"]
+    raise DeviceError(f"the Pelgrom fit has no {name} at {process}, {temp:g} C")

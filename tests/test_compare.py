@@ -1,0 +1,178 @@
+# ============================================================================
+# test_compare.py    verdicts, sign-off figures and the behavioural loop
+# ============================================================================
+
+import json
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from nilwatt import NilwattError, compare as comparison
+from nilwatt.compare import (BINDING, STRETCH, Comparison, CompareError, LoopPoint, listed, loop_periods,
+                             signoff_values, verdict_lines, worst)
+from nilwatt.equations import lossy
+from nilwatt.spice import Pool
+
+ROOT  = Path(__file__).parent.parent
+FIXTURES = Path(__file__).parent / "fixtures"
+
+
+def ratio_of(value):
+    return Comparison("hd3_lossy", "HD3", "eq. 11", "behavioural loop", "dBc", value, 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Verdicts
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio, verdict", [
+    (BINDING * 0.999, "pass outside stretch"), (BINDING * 1.001, "FAIL"),
+    (1 / (BINDING * 0.999), "pass outside stretch"), (1 / (BINDING * 1.001), "FAIL"),
+    (STRETCH * 0.999, "pass"), (STRETCH * 1.001, "pass outside stretch"),
+    (1 / (STRETCH * 0.999), "pass"), (1 / (STRETCH * 1.001), "pass outside stretch"),
+    (-1.0, "FAIL"),
+])
+def test_verdict_just_past_each_factor(ratio, verdict):
+    assert ratio_of(ratio).judged() == verdict
+
+
+def test_missing_figure_is_not_available():
+    assert Comparison("noise", "noise", "eq. 21", "bench", "uV").judged() == "not available"
+    assert Comparison("noise", "noise", "eq. 21", "bench", "uV", 1.0).judged() == "not available"
+
+
+def test_worst_in_both_orders():
+    low, high = ratio_of(0.8), ratio_of(1.3)
+    assert worst([low, high]) is high
+    assert worst([high, low]) is high
+
+    # by the log of the ratio, 1/1.3 lies further out than 1.2
+    for pair in ((ratio_of(1 / 1.3), ratio_of(1.2)), (ratio_of(1.2), ratio_of(1 / 1.3))):
+        assert worst(pair).ratio == pytest.approx(1 / 1.3)
+    with pytest.raises(CompareError):
+        worst([])
+    with pytest.raises(CompareError, match="no figure"):
+        worst([ratio_of(1.0), Comparison("noise", "noise", "eq. 21", "bench", "uV")])
+
+
+def test_listed_rows_and_their_verdicts(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\nnilwatt:compare:hd3_lossy  a listed miss\nadsm:spec:sndr  not built\n"
+                       "nilwatt:compare:noise  not built\n")
+    misses = listed(pending)
+    assert misses == {"hd3_lossy", "noise"}
+
+    failing, passing = ratio_of(2.0), ratio_of(1.0)
+    missing = Comparison("noise", "noise", "eqs. 21 and 22", "bench", "uV")
+    lines, failures = verdict_lines([failing, missing], misses)
+    assert failures == 0
+    assert lines[0].startswith("hd3_lossy FAIL, listed:") and lines[1].startswith("noise not available:")
+
+    # an unlisted miss, a listed pass and an unlisted gap each count
+    assert verdict_lines([failing], set())[1] == 1
+    assert verdict_lines([passing], {"hd3_lossy"})[1] == 1
+    assert verdict_lines([missing], set())[1] == 1
+    with pytest.raises(CompareError, match="missing"):
+        listed(tmp_path / "none")
+
+
+# ----------------------------------------------------------------------------
+# Sign-off figures
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def run(tmp_path):
+    folder = tmp_path / "adsm"
+    shutil.copytree(FIXTURES / "signoff_run", folder)
+    return folder
+
+
+def test_signoff_values_read_back(run):
+    values = signoff_values(run)
+    assert values[("comparator_hysteresis", "tt")] == pytest.approx(10.9013)
+    assert values[("comparator_delay", "ss_cold_low")] == pytest.approx(96.083)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: (folder / "report.json").unlink(), "report.json is missing"),
+    (lambda folder: (folder / "report.json").write_text("{\"checks\": "), "not a readable JSON report"),
+    (lambda folder: (folder / "report.json").write_text(json.dumps({"checks": {"drc": {}}})), "no spec check"),
+    (lambda folder: (folder / "spec" / "values.csv").unlink(), "values.csv is missing"),
+    (lambda folder: (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                                                 "comparator_delay,tt,fast,us,layout\n"),
+     "values.csv:2 is not"),
+    (lambda folder: (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"),
+     "holds no figures"),
+])
+def test_missing_or_garbled_signoff_run_fails(run, damage, message):
+    damage(run)
+    with pytest.raises(NilwattError, match=message):
+        signoff_values(run)
+
+
+def test_centre_frequency_from_the_comparator_figures(run):
+    values = signoff_values(run)
+    rows = {one.name: one for one in comparison.signoff_comparisons(values, {"point": {"ib_na": 5, "c1_pf": 50}})}
+
+    # 4 (10.9013 mV 50 pF / 10 nA + 36.3039 us) = 363.24 us
+    assert rows["centre_frequency"].predicted == pytest.approx(1e-3 / (4 * (54.5065e-6 + 36.3039e-6)), rel=1e-6)
+    assert rows["centre_frequency"].judged() == "not available"
+    assert rows["hysteresis"].simulated == pytest.approx(10.9013)
+
+
+# ----------------------------------------------------------------------------
+# Behavioural loop
+# ----------------------------------------------------------------------------
+
+def edges(rising, falling):
+    found = {f"rise_{index + 2}": value for index, value in enumerate(rising)}
+    found.update({f"fall_{index + 2}": value for index, value in enumerate(falling)})
+    return found
+
+
+def test_loop_periods_of_known_edges():
+    # high 3 us and low 1 us over two periods, with one fall before the first rise
+    values = edges([10.0, 14.0, 18.0], [9.0, 13.0, 17.0, 21.0])
+    assert loop_periods(values, periods=2) == (pytest.approx(3.0), pytest.approx(1.0))
+
+
+def test_loop_periods_of_garbled_edges_fail():
+    with pytest.raises(CompareError, match="no fall_5"):
+        loop_periods(edges([10.0, 14.0, 18.0], [9.0, 13.0, 17.0]), periods=2)
+    with pytest.raises(CompareError, match="2 falling edges"):
+        loop_periods(edges([10.0, 14.0, 18.0], [11.0, 13.0, 17.0, 21.0]), periods=2)
+    with pytest.raises(CompareError, match="0 falling edges"):
+        loop_periods(edges([10.0, 14.0, 18.0], [9.0, 14.5, 17.0, 21.0]), periods=2)
+
+
+def test_behavioural_loop_against_the_closed_loop(tmp_path, monkeypatch):
+    # one lossy point at x = 0.2 and u = 0.1, a second simulation of the loop
+    monkeypatch.chdir(ROOT)
+    point = LoopPoint("check", 0.1, comparison.ro_for(0.2))
+    deck_root = tmp_path / "root"
+    (deck_root / "templates" / "compare").mkdir(parents=True)
+    shutil.copy(ROOT / comparison.DECK, deck_root / comparison.DECK)
+    with Pool(workers=1) as pool:
+        high, low = comparison.run_loop([point], deck_root, pool)["check"]
+
+    scale = point.ro * comparison.LOOP_C1
+    h = comparison.LOOP_H / (2 * comparison.LOOP_IB * point.ro)
+    exact_high, exact_low = lossy.half_periods_exact(0.1, h, point.tau / scale)
+    assert high / scale == pytest.approx(exact_high, rel=2e-4)
+    assert low / scale == pytest.approx(exact_low, rel=2e-4)
+
+
+def test_unknown_row_fails():
+    with pytest.raises(CompareError, match="no comparison nokit_row"):
+        comparison.compare(ROOT, only=["nokit_row"])
+
+
+def test_synthetic_row_alone(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("nilwatt:compare:snr_digital  a listed miss\n")
+    assert comparison.compare(ROOT, only=["snr_digital"], pending=pending, workers=1) == 0
+    printed = capsys.readouterr().out
+    assert printed.startswith("snr_digital FAIL, listed: eq. 24 60.00 dB, synthetic modulator")
+    assert not math.isnan(float(printed.split("ratio ")[1].split()[0]))

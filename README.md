@@ -55,7 +55,9 @@ delays `tau10_us` to `tau300_us` among its figures.
 source, regenerates a short subset of the device tables and compares it with
 the committed ones within 1 %, runs the tests, runs
 `signoff run signoff/adsm.toml` whole, prints `signoff/pending` and the
-core-minutes that each bench and check took, and fails when signoff fails.
+core-minutes that each bench and check took, sets the equation engine's
+predictions beside ngspice in `doc/compare.rst`, and fails when signoff,
+the budget or the comparison fails.
 
     make test
 
