@@ -221,14 +221,13 @@ The comparator still meets its rows there, but the window check of the
 architecture's section 7.5 would flag these devices, and it stands open in
 ``signoff/pending``.
 
-The crossing corners, sf and fs at both supplies and temperatures, were run
-once on the schematic with ``design/crossings.py`` (table
-``doc/crossings_comparator.rst``). Six of the eight miss a row: H grows
-past 15 mV where the nfets are fast and the pfets slow at 85 C and where the
-pfets are fast at -20 C and 0.40 V, it falls to 3.3 to 4.3 mV where the
-nfets are slow and the pfets fast at 85 C, and at fs_cold_low the loop
-loses its hysteresis. They stand open in
-``signoff/pending`` until the comparator is mended for them.
+The crossing corners run through signoff with the crossing configuration,
+``make crossings``, on the extracted netlist (*Crossing corners of bench
+comparator*). Four of the six miss a row. H is 17.2 mV and the 10 mV delay
+240 us at sf_cold_low, H is 3.48 mV at sf_hot_high and 21.6 mV at
+fs_hot_high, and at fs_cold_low the loop keeps only 0.12 mV of hysteresis.
+They stand open in ``signoff/pending`` until the comparator is mended for
+them.
 
 The spread of H under mismatch is far wider than the corner row allows, and
 no binding row holds the comparator over mismatch yet. Halving it would take

@@ -12,13 +12,14 @@ This table follows each finding of the plan's design review to the change
 that answers it and to the test or run that shows it. A finding whose part
 of the design is not built yet names the part of the work that will cover
 it, and stands in ``signoff/pending`` under a ``nilwatt:`` row until then.
-The cases of the second review of the plan follow in section 4.
+The cases of the second review of the plan follow in section 4, and the
+repairs of the first landing in section 5.
 
-2. Findings covered by the comparator step
-------------------------------------------
+2. Findings covered by the work so far
+--------------------------------------
 
 The first three rows below are covered by the work that built the project's
-pipe and the comparator cell.
+pipe and the comparator cell, and the last by the equation engine.
 
 .. list-table::
    :header-rows: 1
@@ -49,10 +50,17 @@ pipe and the comparator cell.
        and M21 until each carries the copy of IB that MKA and MKB sink, so a
        gate sits near ground at ss_cold_low and within a few tens of
        millivolts of VDD at ff_hot_high. Logic devices use L of 1 um.
-     - The rows ``comparator_current`` (every corner) and
-       ``comparator_current_nominal`` (tt) on the extracted netlist. The
-       sizing tool's corner-window check is not built yet and stands as a
-       pending row.
+     - Covered is the absence of a diode-set current, which the schematic
+       shows, and the logic length. Not covered is the bias over the
+       corners. The rows ``comparator_current`` (every corner) and
+       ``comparator_current_nominal`` (tt) hold only a maximum, so they
+       pass both ends where the servo has no range. The signoff run of
+       ``make test`` gives 12.9 nA at ss_cold_low and 64.8 nA at ff_hot_high
+       against 42.3 nA at tt, and an operating point of the schematic with
+       the inputs 30 mV either side of VDD less 0.1 V puts GA at 1.4 mV at
+       ss_cold_low and 27 mV below VDD at ff_hot_high, which leaves M21 in
+       triode. The corner-window check of the sizing is not built yet, and
+       its pending row names both corners.
    * - 10
      - A tail-less pair with sources on VDD and wells near VDD/2 is 0.3 V
        forward at 0.60 V, and a schematic without junction areas hides it.
@@ -66,6 +74,16 @@ pipe and the comparator cell.
      - The rows ``comparator_well_inp`` and ``comparator_well_inn`` at every
        corner on the extracted netlist, each pin carrying the wells of two
        devices.
+   * - 6
+     - The eq. 11 check passes the planted fault and fails the clean engine
+       at a depth of 0.4.
+     - high
+     - The comparison runs on the behavioural loop at a depth of 0.2 with x
+       of 0.1, 0.15 and 0.2, with x derived for the differential loop, and
+       the fault runs the comparison from the copy's own source tree.
+     - The eq11_factor fault of the sign-off configuration, which must
+       print ``hd3_lossy FAIL``, and the test
+       ``test_eq_11_against_the_closed_loop_at_three_points``.
 
 3. Findings covered by later work
 ---------------------------------
@@ -102,14 +120,6 @@ carries the fix into its own design, and its cover lands with it.
        sigma before drawing; under 3.7 mV the fault is a listed miss.
      - The dac_source_shrunk fault entry, or its listed miss, with the DAC
        step.
-   * - 6
-     - The eq. 11 check passes the planted fault and fails the clean engine
-       at a depth of 0.4.
-     - high
-     - The comparison runs at a depth of 0.2 with x between 0.1 and 0.2,
-       from the copy's own source tree.
-     - The eq11_factor fault and the engine's HD3 test, with the equation
-       engine.
    * - 7
      - Six IB cannot give u = 0.4 at 25 to 50 mV.
      - medium
@@ -168,3 +178,91 @@ rule it sets for that part.
        share of the budget stands as a pending row, and the offset fault
        runs at the predicted worst corner only if the measured total needs
        it.
+
+5. Repairs of the first landing
+-------------------------------
+
+A review of the first landing found seven faults in the tool's code. The
+table below names the repair of each and the test or run that shows it.
+Every test named here runs in ``make test``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Item
+     - Fault
+     - Repair
+     - Test or run
+   * - 1
+     - ``nilwatt bench`` copied signoff's bench runner.
+     - The runner and the subcommand are gone. ``make bench`` calls
+       ``signoff sim`` on the schematic without mismatch samples, and
+       ``spice.run`` stays for the project's own decks.
+     - ``test_bad_argument`` with ``bench`` as an unknown subcommand, and
+       ``make`` in a fresh copy of the tree, which printed the bench's
+       figures through ``signoff sim``.
+   * - 2
+     - Tests walked nets against the netlist and asserted spec rows.
+     - The net walks of the assembler and the netlist comparisons of the
+       comparator's generator are removed, as are the sweep table's row
+       test and the row asserts of the real bench run. The router keeps
+       its tests of tracks, columns and nets kept apart.
+     - ``test_real_run_agrees_with_the_decks_own_trip_points``, which now
+       holds the post script's H to the deck's own trip points through
+       ``signoff sim`` and asserts no row.
+   * - 3
+     - ``nilwatt budget`` passed on a missing report check, a missing run
+       folder or a fault without runs.
+     - The tally fails when the report and the run folders disagree, when
+       a bench or fault has no runs, when a log has no time and when a cost
+       line does not parse. A command fault counts the core-minutes that
+       its command prints.
+     - ``test_spec_check_without_folder``,
+       ``test_spec_folder_without_check``, ``test_bench_without_runs``,
+       ``test_fault_without_runs_or_command``,
+       ``test_command_fault_counts_printed_cost`` and
+       ``test_garbled_cost_line`` in the budget tests.
+   * - 4
+     - Each cell was written twice, and the bench timing three times.
+       ``nilwatt emit`` needed the kit.
+     - One table a cell in ``design/cells`` holds the ports, devices, nets,
+       size entries and matched groups, and both the netlist template and
+       the layout generator read it. The generator lives in a module of its
+       own. The post script reads the triangle's hold and peak from v(vid),
+       so the timing stands in the deck alone. Only ``layout`` and
+       ``characterise`` load the kit.
+     - The emitted netlist came out unchanged byte for byte and the layout
+       unchanged layer by layer, in the run of this repair;
+       ``test_emit_needs_no_kit``, ``test_layout_without_a_cell_table``,
+       ``test_known_figures`` on a synthetic run with a timing of its own,
+       and ``test_unreadable_file_fails[cut-short]``.
+   * - 5
+     - The sweep rewrote its table as failed when it could not run, and the
+       crossings applied a tt-only row at every crossing.
+     - The sweep runs each point through ``signoff sim``, stops at the first
+       failed run and writes its table once every run has finished. The
+       crossings are judged by signoff through a second configuration,
+       ``signoff/adsm_crossings.toml``, run by ``make crossings``, and
+       ``design/crossings.py`` only tabulates what signoff printed.
+     - ``test_failed_run_leaves_the_table_untouched``,
+       ``test_limits_just_inside_and_past``,
+       ``test_worst_corner_in_both_orders`` and
+       ``test_crossing_value_just_past_each_limit``, and one run of
+       ``make crossings``, whose misses stand in ``signoff/pending``.
+   * - 6
+     - The review table named the current rows as cover for finding 2.
+     - Finding 2 now says what the current rows cover and what they miss,
+       and the pending row of the window check names ss_cold_low and
+       ff_hot_high.
+     - Section 2 of this table and the row
+       ``nilwatt:sizing:corner_windows``.
+   * - 7
+     - The README's first command failed on a fresh clone.
+     - The Makefile makes ``.venv`` on first use and runs every step with
+       it, with its bin first on PATH for signoff's post scripts.
+       ``.ci/run`` keeps its tool checks and Debian step and calls
+       ``make test``.
+     - ``make`` in a fresh copy of the tree with an empty HOME and a PATH of
+       ``/usr/local/bin:/usr/bin:/bin``, once with Python 3.11 and once with
+       the machine's Python 3.13.

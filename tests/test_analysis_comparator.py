@@ -12,10 +12,7 @@ import numpy as np
 import pytest
 
 from nilwatt.analysis.comparator import figures, main
-from nilwatt import kit as kits
-from nilwatt.kit import Corner
-from nilwatt.spice import Job, bench_deck, parse_figures
-from nilwatt.spice import run as run_spice
+from nilwatt.spice import parse_figures
 
 ROOT     = Path(__file__).parents[1]
 CASES    = Path(__file__).parent / "cases" / "comparator"
@@ -246,26 +243,17 @@ def test_two_folders_fail(run, capsys):
 # Real run
 # ----------------------------------------------------------------------------
 
-def test_real_run_at_tt(tmp_path):
-    cell = ROOT / "cells" / "adsm_comparator.spice"
-    if not cell.is_file():
+def test_real_run_agrees_with_the_decks_own_trip_points():
+    # signoff sim runs the emitted deck at tt and this post script after it
+    if not (ROOT / "cells" / "adsm_comparator.spice").is_file():
         pytest.fail("cells/adsm_comparator.spice is missing; run nilwatt emit first")
-    corner = Corner("tt", "tt", 0.45, 27)
-    deck = bench_deck(ROOT / "benches" / "comparator.sp", ROOT, kits.load("sky130A"), corner)
-    folder = run_spice(Job(deck, tmp_path / "tt")).folder
-    environment = os.environ | {"PYTHONPATH": str(ROOT / "src"), "SIGNOFF_DIR": str(folder)}
-    done = subprocess.run([sys.executable, "-m", "nilwatt.analysis.comparator"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0 and done.stderr == "", done.stderr
-    values = dict(parse_figures(done.stdout))
-    assert list(values) == list(KNOWN)
+    environment = os.environ | {"PATH": os.pathsep.join([str(Path(sys.executable).parent), os.environ["PATH"]])}
+    done = subprocess.run(["signoff", "sim", "signoff/adsm.toml", "comparator", "--corner", "tt", "--schematic",
+                           "--samples", "0"], cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    line = next(line for line in done.stdout.split("\n") if line.startswith("comparator tt: "))
+    values = {name: float(value) for name, value in re.findall(r"(\w+)=([-+\d.e]+)", line)}
+    assert list(values)[2:] == list(KNOWN)
 
     # The deck measures its own trip points, and the post must agree with them.
-    measured = dict(parse_figures((folder / "run.log").read_text()))
-    assert values["h_mv"] == pytest.approx((measured["trip_rise"] - measured["trip_fall"]) * 500, abs=0.05)
-
-    # Delays shrink from 10 to 100 mV, and currents sit inside their rows.
-    delays = [values[f"tau{overdrive}_us"] for overdrive in (10, 30, 100)]
-    assert 100 > delays[0] > delays[1] > delays[2] > 1
-    assert 10 < values["i_supply_na"] < 55
-    assert abs(values["i_well_inp_pa"]) < 50 and abs(values["i_well_inn_pa"]) < 50
+    assert values["h_mv"] == pytest.approx((values["trip_rise"] - values["trip_fall"]) * 500, abs=0.05)

@@ -17,7 +17,6 @@ from nilwatt.cli import main
 CASES  = Path(__file__).parent / "cases"
 SOURCE = Path(__file__).parents[1] / "src"
 DESIGN = "design/probe.toml"
-CONFIG = "signoff/probe.toml"
 
 
 @pytest.fixture
@@ -45,7 +44,7 @@ def one_error_line(capsys):
 # Error lines
 # ----------------------------------------------------------------------------
 
-BAD_ARGUMENTS = [["emit", "--nope"], ["frobnicate"], [], ["bench"], ["bench", "probe", "--netlist", "drawn"]]
+BAD_ARGUMENTS = [["emit", "--nope"], ["frobnicate"], [], ["bench"], ["compare", "--only"], ["characterise", "--workers", "two"]]
 
 
 @pytest.mark.parametrize("argv", BAD_ARGUMENTS)
@@ -56,9 +55,17 @@ def test_bad_argument(project, capsys, argv):
 
 
 def test_kit_not_under_pdk_root(project, capsys):
-    assert main(["--kit", "nokit", "emit", "--design", DESIGN]) == 1
+    assert main(["--kit", "nokit", "layout", "--design", DESIGN]) == 1
     assert "kit 'nokit' is not under PDK_ROOT" in one_error_line(capsys)
     assert outputs(project) == []
+
+
+def test_emit_needs_no_kit(project, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert main(["--kit", "nokit", "emit", "--design", DESIGN]) == 0
+    assert outputs(project) == ["benches/probe.sp", "cells/probe_resistor.spice"]
+    assert main(["characterise", "--check"]) == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
 
 
 def test_missing_template(project, capsys):
@@ -99,7 +106,8 @@ def test_python_m_runs_this_source(project):
     assert done.returncode == 0, done.stderr
     assert (project / "cells" / "probe_resistor.spice").is_file()
 
-    done = subprocess.run([*command, "--kit", "nokit", "budget"], env=environment, capture_output=True, text=True)
+    done = subprocess.run([*command, "--kit", "nokit", "characterise", "--check"], env=environment,
+                          capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stderr.count("\n") == 1 and done.stderr.startswith("nilwatt: error: kit 'nokit'")
 
@@ -133,7 +141,7 @@ def registry(monkeypatch):
     return cells.GENERATORS, written
 
 
-def probe_cell(design):
+def probe_cell(design, table):
     import laygo2.object.database
     import laygo2.object.physical
     import numpy
@@ -141,7 +149,7 @@ def probe_cell(design):
     cell = laygo2.object.database.Design(name="probe_cell", libname="nilwatt_tests")
     cell.append(laygo2.object.physical.Rect(xy=numpy.array([[0, 0], [100, int(design["resistor"]["l"] * 100)]]),
                                             layer=["metal1", "drawing"]))
-    cell.params = {"ring_and_dummy": {"supply": "VDD", "bulk_driven": [], "arrays": []}}
+    cell.params = {"ring_and_dummy": {"supply": table["ports"][0], "bulk_driven": [], "arrays": []}}
     return cell
 
 
@@ -161,7 +169,7 @@ def test_layout_writes_registered_cell(project, capsys, registry, monkeypatch):
 def test_layout_failure_writes_nothing(project, capsys, registry, monkeypatch):
     generators, written = registry
 
-    def broken(design):
+    def broken(design, table):
         return design["resistor"]["spacing"]
 
     monkeypatch.setitem(generators, "probe_cell", probe_cell)
@@ -176,79 +184,13 @@ def test_layout_unknown_cell(project, capsys, registry):
     assert "no generator for no_such_cell" in one_error_line(capsys)
 
 
-# ----------------------------------------------------------------------------
-# Bench
-# ----------------------------------------------------------------------------
-
-def figures(text):
-    return {name: float(value) for name, _, value in (line.partition(" = ") for line in text.strip().split("\n"))}
-
-
-def test_bench_at_tt(project, capsys):
-    assert main(["emit", "--design", DESIGN]) == 0
-    capsys.readouterr()
-    assert main(["bench", "probe", "--config", CONFIG]) == 0
-    found = figures(capsys.readouterr().out)
-
-    assert found["post_vdd"] == 0.45 and found["post_temp"] == 27
-    assert found["g_us"] == pytest.approx(1e3 / found["r_kohm"], rel=1e-5)
-    deck = (project / "build" / "bench" / "probe" / "tt" / "run.sp").read_text().split("\n")
-    combined = f"{os.environ['PDK_ROOT']}/sky130A/libs.tech/combined"
-    assert f".include {combined}/continuous/parameters_fet_tt.spice" in deck
-    assert not any(line.startswith(".lib") for line in deck)
-    assert ".temp 27" in deck
-    assert deck[-3:] == [".param vdd=0.45", ".end", ""]
-
-
-def test_bench_with_high_passives_sets_vdd_last(project, capsys):
-    main(["emit", "--design", DESIGN])
-    capsys.readouterr()
-    assert main(["bench", "probe", "--config", CONFIG, "--corner", "ss_cold_low"]) == 0
-    found = figures(capsys.readouterr().out)
-
-    assert found["post_vdd"] == 0.4 and found["post_temp"] == -20
-    assert found["i_ua"] == pytest.approx(0.4 / found["r_kohm"] * 1e3, rel=1e-5)
-    deck = (project / "build" / "bench" / "probe" / "ss_cold_low" / "run.sp").read_text()
-    assert "parameters_res_high.spice" in deck and "res_high__cap_high.spice" in deck and ".lib " not in deck
-    assert deck.index(".param vdd=0.45") < deck.index(".param vdd=0.4\n")
-
-
-def test_bench_on_extracted_netlist(project, capsys):
-    main(["emit", "--design", DESIGN])
-    main(["bench", "probe", "--config", CONFIG, "--corner", "ss_cold_low"])
-    schematic = figures(capsys.readouterr().out.split("\n", 2)[2])["r_kohm"]
-
-    (project / "build" / "extracted").mkdir(parents=True)
-    shutil.copy(CASES / "extracted" / "probe_resistor.spice", project / "build" / "extracted")
-    assert main(["bench", "probe", "--config", CONFIG, "--corner", "ss_cold_low", "--netlist", "extracted"]) == 0
-    extracted = figures(capsys.readouterr().out)["r_kohm"]
-
-    deck = (project / "build" / "bench" / "probe" / "ss_cold_low" / "run.sp").read_text()
-    assert f'"{project.resolve()}/build/extracted/probe_resistor.spice"' in deck
-    assert 1.6 < extracted / schematic < 1.95
-
-
-def test_bench_extracted_netlist_missing(project, capsys):
-    main(["emit", "--design", DESIGN])
-    capsys.readouterr()
-    assert main(["bench", "probe", "--config", CONFIG, "--netlist", "extracted"]) == 1
-    assert "build/extracted/probe_resistor.spice is missing" in one_error_line(capsys)
-
-
-def test_bench_unknown_corner_and_bench(project, capsys):
-    main(["emit", "--design", DESIGN])
-    capsys.readouterr()
-    assert main(["bench", "probe", "--config", CONFIG, "--corner", "ff_hot_high"]) == 1
-    assert "has no corner ff_hot_high; it has tt, ss_cold_low" in one_error_line(capsys)
-    assert main(["bench", "idle", "--config", CONFIG]) == 1
-    assert "has no bench idle" in one_error_line(capsys)
-
-
-def test_bench_post_failure(project, capsys):
-    main(["emit", "--design", DESIGN])
-    capsys.readouterr()
-    assert main(["bench", "probe_post_fails", "--config", CONFIG, "--corner", "ss_cold_low"]) == 1
-    assert "the post command of bench probe_post_fails exited with 3" in one_error_line(capsys)
+def test_layout_without_a_cell_table(project, capsys, registry, monkeypatch):
+    generators, written = registry
+    monkeypatch.setitem(generators, "probe_cell", probe_cell)
+    (project / "design" / "cells" / "probe_cell.toml").unlink()
+    assert main(["layout", "--design", DESIGN, "probe_cell"]) == 1
+    assert "design/cells/probe_cell.toml is missing" in one_error_line(capsys)
+    assert written == [] and outputs(project) == []
 
 
 # ----------------------------------------------------------------------------

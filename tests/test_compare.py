@@ -155,7 +155,9 @@ def test_behavioural_loop_against_the_closed_loop(tmp_path, monkeypatch):
     (deck_root / "templates" / "compare").mkdir(parents=True)
     shutil.copy(ROOT / comparison.DECK, deck_root / comparison.DECK)
     with Pool(workers=1) as pool:
-        high, low = comparison.run_loop([point], deck_root, pool)["check"]
+        found, seconds = comparison.run_loop([point], deck_root, pool)
+    high, low = found["check"]
+    assert seconds > 0
 
     scale = point.ro * comparison.LOOP_C1
     h = comparison.LOOP_H / (2 * comparison.LOOP_IB * point.ro)

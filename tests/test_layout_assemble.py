@@ -2,23 +2,20 @@
 # test_layout_assemble.py    row placer and channel router
 # ============================================================================
 
-import re
 import tomllib
 from itertools import combinations
 from pathlib import Path
 
 import numpy as np
 import pytest
-from laygo2.object.physical import Rect
 
 from nilwatt.layout import technology
 from nilwatt.layout.assemble import AXIS, AssemblyError, Device, assemble
 from nilwatt.layout.checks import check_cell
-from nilwatt.layout.gds import design_shapes, write_gds
+from nilwatt.layout.gds import write_gds
 from nilwatt.layout.primitives import MosGeometry
 
 CASES = Path(__file__).parent / "cases" / "layout"
-CUTS = {"via": ("met1", "met2"), "via2": ("met2", "met3")}
 
 
 def case():
@@ -36,110 +33,9 @@ def testcell():
     return build()
 
 
-def touch(a, b):
-    return a[0][0] <= b[1][0] and b[0][0] <= a[1][0] and a[0][1] <= b[1][1] and b[0][1] <= a[1][1]
-
-
-def contains(outer, inner):
-    return np.all(outer[0] <= inner[0]) and np.all(inner[1] <= outer[1])
-
-
-def pieces(design):
-    """Metal shapes from met1 to met3, joined where they touch or a via joins them."""
-    shapes = [(layer[0], corners) for layer, corners, _, _ in design_shapes(design)
-              if layer[0] in ("met1", "met2", "met3", "via", "via2")]
-    parent = list(range(len(shapes)))
-
-    def find(k):
-        while parent[k] != k:
-            parent[k] = parent[parent[k]]
-            k = parent[k]
-        return k
-
-    for a, b in combinations(range(len(shapes)), 2):
-        (layer_a, box_a), (layer_b, box_b) = shapes[a], shapes[b]
-        joined = layer_a == layer_b and layer_a not in CUTS and touch(box_a, box_b)
-        for cut, metal in ((layer_a, layer_b), (layer_b, layer_a)):
-            if cut in CUTS and metal in CUTS[cut]:
-                cut_box = box_a if cut == layer_a else box_b
-                metal_box = box_b if cut == layer_a else box_a
-                joined = joined or contains(metal_box, cut_box)
-        if joined:
-            parent[find(a)] = find(b)
-    return shapes, find
-
-
-def device_pins(design):
-    for instance in design.virtual_instances.values():
-        for name, pin in (instance.pins or {}).items():
-            yield f"{instance.name}.{name}", pin.netname, np.sort(np.asarray(pin.xy), axis=0)
-
-
 # ----------------------------------------------------------------------------
 # The test cell
 # ----------------------------------------------------------------------------
-
-def joined_as_drawn(design):
-    shapes, find = pieces(design)
-    piece_of_net = {}
-    for owner, net, box in device_pins(design):
-        found = {find(k) for k, (layer, corners) in enumerate(shapes)
-                 if layer == "met1" and contains(corners, box)}
-        assert len(found) == 1, f"{owner} sits on no single met1 shape"
-        piece_of_net.setdefault(net, set()).update(found)
-    for net, found in piece_of_net.items():
-        assert len(found) == 1, f"net {net} is in {len(found)} pieces"
-    owners = {}
-    for net, found in piece_of_net.items():
-        piece = next(iter(found))
-        assert piece not in owners, f"nets {owners.get(piece)} and {net} are joined"
-        owners[piece] = net
-    assert set(piece_of_net) == {"IREF", "IOUT", "X", "BIAS", "SRC", "WELL", "OUT2", "IN",
-                                 "OUT", "VDD", "VSS"}
-
-
-def test_every_net_in_one_piece_and_apart(testcell):
-    joined_as_drawn(testcell)
-
-
-def net_pieces(design):
-    shapes, find = pieces(design)
-    found = {}
-    for _, net, box in device_pins(design):
-        found.setdefault(net, set()).update(
-            find(k) for k, (layer, corners) in enumerate(shapes)
-            if layer == "met1" and contains(corners, box))
-    return found
-
-
-def test_walk_sees_an_open_and_a_short():
-    design = build()
-    del design.elements["via1_0"], design.virtual_instances["via1_0"]
-    assert any(len(found) > 1 for found in net_pieces(design).values())
-
-    design = build()
-    track = {rect.netname: np.sort(rect.xy, axis=0) for rect in design.rects.values()
-             if list(rect.layer) == ["met3", "drawing"]}
-    low, high = sorted((track["IN"][0][1], track["OUT"][0][1]))
-    x = int(track["IN"][0][0])
-    design.append(Rect(xy=[[x - 200, low], [x + 200, high]], layer=["met3", "drawing"], name="bridge"))
-    found = net_pieces(design)
-    assert found["IN"] == found["OUT"]
-
-
-def test_ring_tied_to_ground(testcell):
-    shapes, find = pieces(testcell)
-    ring = testcell.virtual_instances["ring_1_0"]
-    ground = next(box for owner, net, box in device_pins(testcell) if owner == "MN1.B")
-    ground_piece = {find(k) for k, (layer, corners) in enumerate(shapes)
-                    if layer == "met1" and contains(corners, ground)}
-    ring_pieces = set()
-    for pin in ring.pins.values():
-        box = np.sort(np.asarray(pin.xy), axis=0)
-        ring_pieces |= {find(k) for k, (layer, corners) in enumerate(shapes)
-                        if layer == "met1" and contains(corners, box)}
-    assert ring_pieces == ground_piece
-
 
 def test_one_track_a_net_and_none_shared(testcell):
     tracks = [(rect.netname, np.sort(rect.xy, axis=0), rect.hextension, rect.vextension)
@@ -205,26 +101,6 @@ def test_wells_of_the_test_cell(testcell):
     assert [e.netname for e in own] == ["WELL"]
 
 
-def test_schematic_matches_the_case():
-    lines = (CASES / "layout_testcell.spice").read_text().splitlines()
-    found = {}
-    for line in lines:
-        if line.startswith("X"):
-            words = line.split()
-            sizes = dict(re.findall(r"(\w+)=([\d.]+)", line))
-            found[words[0][1:]] = (words[1:5], words[5], float(sizes["w"]), float(sizes["l"]),
-                                   int(sizes["nf"]))
-    ports = next(line.split()[2:] for line in lines if line.startswith(".subckt"))
-    values = case()
-    assert ports == values["ports"]
-    for device in values["device"]:
-        nets, model, w, l, nf = found.pop(device["name"])
-        assert nets == [device["d"], device["g"], device["s"], device["b"]]
-        assert model == f"sky130_fd_pr__{device['kind']}_01v8_lvt"
-        assert (w, l, nf) == (device["w"] * device["nf"], device["l"], device["nf"])
-    assert not found
-
-
 # ----------------------------------------------------------------------------
 # Axis, flipped rows and nets kept apart
 # ----------------------------------------------------------------------------
@@ -242,7 +118,6 @@ def test_rows_meet_on_the_axis():
     ring = placed(design, "MP1")
     centre = ring.xy[0] + ring.size[0] / 2
     assert abs(centre - line) <= technology.COLUMN_PITCH
-    joined_as_drawn(design)
 
 
 @pytest.mark.parametrize("rows, words", [
@@ -264,7 +139,6 @@ def test_flipped_rows_hang_upside_down_and_connect():
         assert instance.pins["G"].xy[0][1] < instance.pins["S"].xy[0][1]
         assert instance.xy[1] % technology.PLACEMENT_PITCH[1] == 0
     assert placed(build(), "MN1").pins["G"].xy[0][1] > placed(build(), "MN1").pins["S"].xy[0][1]
-    joined_as_drawn(design)
 
 
 def test_flipped_ring_encloses_its_well(tmp_path):
@@ -293,12 +167,10 @@ def test_nets_kept_apart():
     assert set(neighbours(build(), "IN", "OUT")) == {"tracks", "columns"}
     design = build(apart=[("IN", "OUT")])
     assert neighbours(design, "IN", "OUT") == []
-    joined_as_drawn(design)
 
 
 def test_nets_routed_first_take_the_nearest_columns():
     design = build(first=["OUT", "IN"])
-    joined_as_drawn(design)
     assert design.params["routing"]["OUT"]["track"]["x1"] - design.params["routing"]["OUT"]["track"]["x0"] \
         <= build().params["routing"]["OUT"]["track"]["x1"] - build().params["routing"]["OUT"]["track"]["x0"]
 
@@ -351,7 +223,6 @@ def test_mixed_gate_sides_share_the_diffusion_height(flip):
     bottoms = diffusion_bottoms(design)
     assert bottoms["MN1"] == bottoms["MN2"] == bottoms["MN3"]
     assert bottoms["MP2"] == bottoms["MP3"]
-    joined_as_drawn(design)
 
 
 def test_rows_of_one_gate_side_keep_no_spare_level():
@@ -367,7 +238,6 @@ def test_source_side_gates_keep_the_cell_routable(tmp_path):
     for device in values["device"]:
         device["gate_side"] = "source"
     design = build(values)
-    joined_as_drawn(design)
     assert sorted(design.pins) == sorted(values["ports"])
     write_gds(design, tmp_path / "source_side.gds", "source_side")
 

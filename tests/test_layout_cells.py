@@ -1,24 +1,23 @@
 # ============================================================================
-# test_layout_cells.py    comparator generator against its emitted netlist
+# test_layout_cells.py    comparator generator: placement and refused tables
 # ============================================================================
 
 import copy
-import re
 from pathlib import Path
 
 import klayout.db as kdb
 import numpy as np
 import pytest
 
-from nilwatt.design import load_design
-from nilwatt.layout import cells
+from nilwatt.design import CELLS, load_cell, load_design
+from nilwatt.layout import parts
+from nilwatt.layout.comparator import comparator
 from nilwatt.layout.checks import DECLARATION
 from nilwatt.layout.gds import write_gds
 from nilwatt.layout.primitives import MosGeometry
 from nilwatt.layout.technology import COLUMN_PITCH, TRACK_PITCH, LayoutError, gds_layer
 
 ROOT = Path(__file__).parents[1]
-NETLIST = ROOT / "cells" / "adsm_comparator.spice"
 TRANSISTORS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 
 
@@ -28,27 +27,13 @@ def table():
 
 
 @pytest.fixture(scope="module")
-def drawn(table):
-    return cells.comparator(table)
+def cell_table():
+    return load_cell(ROOT / CELLS / "adsm_comparator.toml")
 
 
-def netlist():
-    """Ports, and {part: (nets, model, w, l, fingers)} from the emitted netlist."""
-    ports, parts = None, {}
-    for line in NETLIST.read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", "adsm_comparator"]:
-            ports = words[2:]
-        elif line.startswith("X"):
-            part, finger = re.fullmatch(r"X(\w+)_(\d+)", words[0]).groups()
-            sizes = dict(word.split("=") for word in words[6:])
-            entry = (tuple(words[1:5]), words[5], float(sizes["w"]), float(sizes["l"]))
-            seen = parts.setdefault(part, [entry, 0])
-            assert seen[0] == entry, f"{part} has fingers of two kinds"
-            assert int(finger) == seen[1]
-            seen[1] += 1
-    assert ports and parts, f"{NETLIST} holds no comparator"
-    return ports, {part: (*entry, count) for part, (entry, count) in parts.items()}
+@pytest.fixture(scope="module")
+def drawn(table, cell_table):
+    return comparator(table, cell_table)
 
 
 def devices(design):
@@ -59,31 +44,6 @@ def devices(design):
 # ----------------------------------------------------------------------------
 # Device list
 # ----------------------------------------------------------------------------
-
-def test_devices_match_the_netlist(drawn):
-    _, parts = netlist()
-    found = {}
-    for name, instance in devices(drawn).items():
-        p = instance.params
-        found[name] = ((p["d"], p["g"], p["s"], p["b"]), f"sky130_fd_pr__{instance.cellname}",
-                       float(p["w"]), float(p["l"]), p["nf"])
-    assert found == parts
-
-
-def test_ports_match_the_netlist(drawn):
-    ports, _ = netlist()
-    assert cells.COMPARATOR_PORTS == ports
-    assert sorted(drawn.pins) == sorted(ports)
-    assert all(pin.netname == name for name, pin in drawn.pins.items())
-
-
-def test_sizes_come_from_the_design_table(table):
-    changed = copy.deepcopy(table)
-    changed["comparator"]["sizes"]["m17"]["nf"] = 6
-    design = cells.comparator(changed)
-    assert devices(design)["M17A"].params["nf"] == 6
-    assert devices(design)["M17B"].params["nf"] == 6
-
 
 def test_logic_devices_at_one_micron(drawn):
     for name in ("MNA", "MPA", "MNB", "MPB"):
@@ -107,7 +67,7 @@ def test_pairs_a_b_over_b_a(drawn, side_a, side_b):
 
 
 def test_centroid_rows_for_four_parts():
-    assert cells.centroid_rows(["A1", "A2", "A3", "A4"], ["B1", "B2", "B3", "B4"]) == [
+    assert parts.centroid_rows(["A1", "A2", "A3", "A4"], ["B1", "B2", "B3", "B4"]) == [
         ["A1", "B1", "A3", "B3"], ["B2", "A2", "B4", "A4"]]
 
 
@@ -162,10 +122,10 @@ def test_unringed_rows_start_their_diffusion_at_one_height(drawn):
     assert all(len(edges) == 1 for edges in rows.values())
 
 
-def test_bulk_driven_parts_declared_with_rings_and_dummies(drawn):
-    _, parts = netlist()
-    wells_off_supply = sorted(part for part, (nets, model, *_) in parts.items()
-                              if model.endswith("pfet_01v8_lvt") and nets[3] != "VDD")
+def test_bulk_driven_parts_declared_with_rings_and_dummies(drawn, table, cell_table):
+    sizes = table["comparator"]["sizes"]
+    wells_off_supply = sorted(part for row in cell_table["devices"] if row["kind"] == "pfet" and row["bulk"] != "VDD"
+                              for part in parts.part_names(row["name"], sizes[row["size"]].get("parts", 1)))
     assert sorted(drawn.params[DECLARATION]["bulk_driven"]) == wells_off_supply
     rings = [instance for instance in drawn.virtual_instances.values() if instance.cellname == "guard_ring"]
     assert len(rings) == len(wells_off_supply)
@@ -182,31 +142,31 @@ def test_other_pfets_share_the_supply_well(drawn):
 # Refused tables
 # ----------------------------------------------------------------------------
 
-def test_missing_size_is_refused(table):
+def test_missing_size_is_refused(table, cell_table):
     changed = copy.deepcopy(table)
     del changed["comparator"]["sizes"]["m23"]
     with pytest.raises(LayoutError, match="no comparator size m23"):
-        cells.comparator(changed)
+        comparator(changed, cell_table)
 
 
-def test_missing_sizes_table_is_refused():
+def test_missing_sizes_table_is_refused(cell_table):
     with pytest.raises(LayoutError, match="no \\[comparator.sizes\\]"):
-        cells.comparator({"point": {"ib_na": 5.0}})
+        comparator({"point": {"ib_na": 5.0}}, cell_table)
 
 
 @pytest.mark.parametrize("parts, words", [(3, "even and equal"), (0, "parts = 0"), ("two", "parts = 'two'")])
-def test_pair_parts_refused(table, parts, words):
+def test_pair_parts_refused(table, cell_table, parts, words):
     changed = copy.deepcopy(table)
     changed["comparator"]["sizes"]["m15"]["parts"] = parts
     with pytest.raises(LayoutError, match=words):
-        cells.comparator(changed)
+        comparator(changed, cell_table)
 
 
 # ----------------------------------------------------------------------------
 # GDS
 # ----------------------------------------------------------------------------
 
-def test_writes_gds_with_every_port_labelled(drawn, tmp_path):
+def test_writes_gds_with_every_port_labelled(drawn, cell_table, tmp_path):
     path = write_gds(drawn, tmp_path / "adsm_comparator.gds", "adsm_comparator")
     layout = kdb.Layout()
     layout.read(str(path))
@@ -219,6 +179,6 @@ def test_writes_gds_with_every_port_labelled(drawn, tmp_path):
             if shape.is_text():
                 labels.add((info.layer, info.datatype, shape.text.string))
     label_layer = gds_layer(("met3", "label"))
-    assert labels == {(*label_layer, port) for port in cells.COMPARATOR_PORTS}
+    assert labels == {(*label_layer, port) for port in cell_table["ports"]}
     box = top.bbox()
     assert box.width() > 0 and box.height() > 0

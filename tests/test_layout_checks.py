@@ -12,8 +12,9 @@ import pytest
 from laygo2.object.physical import Rect
 
 from nilwatt.cli import main
-from nilwatt.design import load_design
+from nilwatt.design import CELLS, load_cell, load_design
 from nilwatt.layout import cells
+from nilwatt.layout.comparator import comparator
 from nilwatt.layout.assemble import assemble
 from nilwatt.layout.checks import (CENTROID_SLACK, DECLARATION, DUMMY_REACH, LayoutCheckError,
                                    check_cell, check_layouts, declaration)
@@ -27,7 +28,7 @@ PARTS = [name for array in (M15, M16) for row in array for name in row]
 
 @pytest.fixture(scope="module")
 def drawn():
-    return cells.comparator(load_design(ROOT / "design" / "adsm.toml"))
+    return comparator(load_design(ROOT / "design" / "adsm.toml"), load_cell(ROOT / CELLS / "adsm_comparator.toml"))
 
 
 @pytest.fixture
@@ -366,9 +367,10 @@ def test_flagged_report_then_failure(planted, tmp_path):
 def test_layout_command_fails_on_a_flagged_cell(drawn, tmp_path, monkeypatch, capsys):
     (tmp_path / "design").mkdir()
     shutil.copy(ROOT / "design" / "adsm.toml", tmp_path / "design" / "adsm.toml")
+    shutil.copytree(ROOT / CELLS, tmp_path / CELLS)
     monkeypatch.chdir(tmp_path)
 
-    def without_ring(design):
+    def without_ring(design, table):
         copied = copy.deepcopy(drawn)
         remove(copied, ring_around(copied, "M15A_2"))
         return copied

@@ -9,7 +9,7 @@ import pytest
 
 from nilwatt import kit as kits
 from nilwatt.kit import Corner, KitError
-from nilwatt.spice import SPICEINIT, Job, Pool, SpiceError, bench_deck, log_errors, parse_figures, run
+from nilwatt.spice import SPICEINIT, Job, Pool, SpiceError, log_errors, parse_figures, run
 
 CASES = Path(__file__).parent / "cases" / "spice"
 
@@ -137,9 +137,3 @@ def test_header_swaps_passive_corner():
 def test_corner_moves_res_and_cap_together():
     with pytest.raises(KitError, match="res and cap together"):
         Corner("odd", "ss", 0.40, -20, "high", "typ")
-
-
-@pytest.mark.parametrize("name, words", [("own_models.sp", "loads no models"), ("own_temp.sp", "sets no temperature")])
-def test_bench_deck_refuses_models_and_temperature(name, words):
-    with pytest.raises(SpiceError, match=rf"^{name}:2: a deck {words}"):
-        bench_deck(CASES / name, CASES, kits.load("sky130A"), TT)

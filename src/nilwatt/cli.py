@@ -9,9 +9,8 @@ from pathlib import Path
 
 from nilwatt import NilwattError, kit as kits
 from nilwatt.budget import report as budget_report
-from nilwatt.design import load_design
+from nilwatt.design import CELLS, load_cell, load_design
 from nilwatt.netlist.render import emit as emit_all
-from nilwatt.spice import run_bench
 
 DESIGN = "design/adsm.toml"
 CONFIG = "signoff/adsm.toml"
@@ -58,8 +57,9 @@ def layout(args, kit):
     # generate every cell
     built = {}
     for name in names:
+        table = load_cell(CELLS / f"{name}.toml")
         try:
-            built[name] = GENERATORS[name](design)
+            built[name] = GENERATORS[name](design, table)
         except NilwattError as error:
             raise NilwattError(f"cell {name}: {error}") from None
         except Exception as error:
@@ -93,13 +93,6 @@ def layout(args, kit):
     return 0
 
 
-def bench(args, kit):
-    figures = run_bench(Path.cwd(), args.config, args.name, args.corner, kit, args.netlist == "extracted")
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 def characterise(args, kit):
     from nilwatt.devices import characterise as devices
     if args.plots:
@@ -129,7 +122,8 @@ def budget(args, kit):
 
 def parser():
     top = Parser(prog="nilwatt", description="Sizes, emits and lays out sub-0.5 V bulk-driven circuits on SKY130.")
-    top.add_argument("--kit", default="sky130A", help="process kit under $PDK_ROOT (default sky130A)")
+    top.add_argument("--kit", default="sky130A",
+                     help="process kit under $PDK_ROOT for layout and characterise (default sky130A)")
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND", parser_class=Parser)
 
     one = commands.add_parser("emit", help="render cell netlists and bench decks from templates")
@@ -139,14 +133,7 @@ def parser():
     one = commands.add_parser("layout", help="draw cells and write build/gds/CELL.gds")
     one.add_argument("--design", default=DESIGN, help=f"design point (default {DESIGN})")
     one.add_argument("cells", nargs="*", metavar="CELL", help="cells to draw (default all)")
-    one.set_defaults(run=layout)
-
-    one = commands.add_parser("bench", help="run one sign-off bench at one corner")
-    one.add_argument("name", metavar="NAME")
-    one.add_argument("--corner", default="tt")
-    one.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic")
-    one.add_argument("--config", default=CONFIG, help=f"sign-off configuration (default {CONFIG})")
-    one.set_defaults(run=bench)
+    one.set_defaults(run=layout, kit_needed=True)
 
     one = commands.add_parser("characterise", help="device tables from the kit models, or their check")
     one.add_argument("--out", default="data/devices", help="table folder (default data/devices)")
@@ -154,7 +141,7 @@ def parser():
     one.add_argument("--check", action="store_true",
                      help="regenerate tt, 27 C at two lengths and compare with the tables within 1 %%")
     one.add_argument("--plots", action="store_true", help="redraw the datasheet figures from the tables only")
-    one.set_defaults(run=characterise)
+    one.set_defaults(run=characterise, kit_needed=True)
 
     one = commands.add_parser("compare", help="the equation engine's predictions beside ngspice, into doc/compare.rst")
     one.add_argument("--only", nargs="+", default=(), metavar="ROW", help="these rows alone, without writing the page")
@@ -173,7 +160,7 @@ def parser():
 def main(argv=None) -> int:
     try:
         args = parser().parse_args(argv)
-        kit = kits.load(args.kit)
+        kit = kits.load(args.kit) if getattr(args, "kit_needed", False) else None
         return args.run(args, kit)
     except NilwattError as error:
         print(f"nilwatt: error: {error}", file=sys.stderr)

@@ -164,11 +164,13 @@ def loop_periods(values: dict, periods: int = PERIODS) -> tuple:
     return high / periods, cycle - high / periods
 
 
-def run_loop(points, root: Path, pool) -> dict:
-    """{label: (T1, T2)} of every loop point."""
+def run_loop(points, root: Path, pool) -> tuple:
+    """({label: (T1, T2)} of every loop point, CPU seconds of the runs)."""
     jinja = environment(Path(root))
     jobs = [Job(render(jinja, DECK, point.values()), Path(root) / RUNS / point.label, 10.0) for point in points]
-    return {point.label: loop_periods(result.values) for point, result in zip(points, pool.run(jobs))}
+    results = pool.run(jobs)
+    found = {point.label: loop_periods(result.values) for point, result in zip(points, results)}
+    return found, sum(result.cpu_seconds for result in results)
 
 
 def period_points():
@@ -182,7 +184,8 @@ def hd3_points():
                 for index, angle in enumerate(lossy.QUARTER)] for x in (0.1, 0.15, 0.2)}
 
 
-def loop_comparisons(names, root: Path, pool) -> list:
+def loop_comparisons(names, root: Path, pool) -> tuple:
+    """(comparisons, ngspice runs, CPU seconds) of the rows that run the behavioural loop."""
     ideal, lossy_points = period_points()
     hd3 = hd3_points()
     wanted = []
@@ -193,8 +196,8 @@ def loop_comparisons(names, root: Path, pool) -> list:
     if "hd3_lossy" in names:
         wanted += [point for points in hd3.values() for point in points]
     if not wanted:
-        return []
-    found = run_loop(wanted, root, pool)
+        return [], 0, 0.0
+    found, seconds = run_loop(wanted, root, pool)
     rows = []
 
     # eq. 7 on the ideal loop
@@ -221,7 +224,7 @@ def loop_comparisons(names, root: Path, pool) -> list:
                                          lossy.hd3(LOOP_H, LOOP_C1, LOOP_IB, points[0].tau, points[0].ro, 0.2),
                                          lossy.third_harmonic(recovered), f"x = {x:g}", "amplitude"))
         rows.append(worst(candidates))
-    return rows
+    return rows, len(wanted), seconds
 
 
 # ----------------------------------------------------------------------------
@@ -381,7 +384,8 @@ def compare(root: Path = Path("."), only=(), signoff_run: Path = SIGNOFF_RUN, pe
         design = load_design(Path(root) / design_path)
         comparisons += [one for one in signoff_comparisons(values, design) if one.name in names]
     with Pool(workers=workers) as pool:
-        comparisons += loop_comparisons(names, Path(root), pool)
+        found, runs, seconds = loop_comparisons(names, Path(root), pool)
+    comparisons += found
     if "snr_digital" in names:
         comparisons.append(digital_snr_comparison())
     comparisons.sort(key=lambda one: ROWS.index(one.name))
@@ -392,4 +396,5 @@ def compare(root: Path = Path("."), only=(), signoff_run: Path = SIGNOFF_RUN, pe
     if not only:
         write_doc(comparisons, lines, Path(root) / DOC)
         print(f"wrote {DOC.as_posix()}")
+    print(f"compare: {runs} ngspice runs, {seconds / 60:.2f} core-minutes")
     return 1 if failures else 0

@@ -1,14 +1,11 @@
 # ============================================================================
-# design.py    design point and sign-off tables read from TOML
+# design.py    design point and cell tables read from TOML
 # ============================================================================
 
-import math
 import tomllib
-from dataclasses import dataclass
 from pathlib import Path
 
 from nilwatt import NilwattError
-from nilwatt.kit import Corner, KitError
 
 
 class TableError(NilwattError):
@@ -79,59 +76,46 @@ def load_design(path) -> dict:
 
 
 # ----------------------------------------------------------------------------
-# Sign-off benches and corners
+# Cell tables
 # ----------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class BenchEntry:
-    name:     str
-    deck:     str
-    post:     str   = ""
-    may_fail: tuple = ()
-    minutes:  float = 30.0
+CELLS = Path("design/cells")
+DEVICE_FIELDS = ("name", "kind", "size", "drain", "gate", "source", "bulk", "section")
+KINDS = ("nfet", "pfet")
 
 
-def benches(config: dict, shown: str) -> dict:
-    found = {}
-    for entry in _entries(config, "bench", shown):
-        name = entry.get("name")
-        if not isinstance(name, str) or not name or name in found:
-            raise TableError(f"{shown}: each [[bench]] needs a name of its own")
-        if "deck" not in entry:
-            raise TableError(f"{shown}: bench {name} has no deck; nilwatt runs decks only")
-        minutes = entry.get("minutes", 30.0)
-        if not _is_number(minutes) or minutes <= 0:
-            raise TableError(f"{shown}: bench {name} has minutes = {minutes!r}")
-        found[name] = BenchEntry(name, str(entry["deck"]), str(entry.get("post", "")),
-                                 tuple(str(one).lower() for one in entry.get("may_fail", [])), float(minutes))
-    return found
+def load_cell(path) -> dict:
+    """A cell's ports, devices and matched groups, each device a dict of DEVICE_FIELDS."""
+    path = Path(path)
+    shown = _shown(path)
+    table = load_toml(path, follow=False)
+    ports, rows, matched = table.get("ports"), table.get("devices"), table.get("matched", {})
+    if not isinstance(ports, list) or not ports or not all(isinstance(port, str) for port in ports):
+        raise TableError(f"{shown}: ports must be a list of names")
+    if not isinstance(rows, list) or not rows:
+        raise TableError(f"{shown} lists no devices")
 
+    devices = []
+    for number, row in enumerate(rows, start=1):
+        if not isinstance(row, list) or len(row) != len(DEVICE_FIELDS) or not all(isinstance(word, str) for word in row):
+            raise TableError(f"{shown}: device {number} is not {len(DEVICE_FIELDS)} names "
+                             f"({', '.join(DEVICE_FIELDS)})")
+        device = dict(zip(DEVICE_FIELDS, row))
+        if device["kind"] not in KINDS:
+            raise TableError(f"{shown}: device {device['name']} is a {device['kind']}, not one of {', '.join(KINDS)}")
+        devices.append(device)
+    names = [device["name"] for device in devices]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise TableError(f"{shown} names {', '.join(twice)} twice")
 
-def corners(config: dict, shown: str) -> dict:
-    found = {}
-    for entry in _entries(config, "corner", shown):
-        name = entry.get("name")
-        if not isinstance(name, str) or not name or name in found:
-            raise TableError(f"{shown}: each [[corner]] needs a name of its own")
-        for key in ("vdd", "temp"):
-            if not _is_number(entry.get(key)):
-                raise TableError(f"{shown}: corner {name} needs {key} as a number")
-        params = entry.get("params", {})
-        if not isinstance(params, dict) or not all(_is_number(value) or isinstance(value, str) for value in params.values()):
-            raise TableError(f"{shown}: corner {name} has params that are not a table of numbers")
-        try:
-            found[name] = Corner(name, str(entry.get("process", "")), float(entry["vdd"]), float(entry["temp"]),
-                                 str(entry.get("res", "typ")), str(entry.get("cap", "typ")), tuple(params.items()))
-        except KitError as error:
-            raise TableError(f"{shown}: {error}") from None
-    return found
-
-
-def _entries(config, key, shown):
-    entries = config.get(key, [])
-    if not isinstance(entries, list) or not entries or not all(isinstance(entry, dict) for entry in entries):
-        raise TableError(f"{shown} has no [[{key}]] entries")
-    return entries
+    if not isinstance(matched, dict):
+        raise TableError(f"{shown}: [matched] is not a table")
+    for group, members in matched.items():
+        if not isinstance(members, list) or len(members) < 2 or not all(member in names for member in members):
+            raise TableError(f"{shown}: matched group {group} must name two or more of its devices")
+    return {"ports": list(ports), "devices": devices, "matched": {group: list(members)
+                                                                   for group, members in matched.items()}}
 
 
 def _shown(path):
@@ -139,7 +123,3 @@ def _shown(path):
         return path.resolve().relative_to(Path.cwd().resolve()).as_posix()
     except ValueError:
         return str(path)
-
-
-def _is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)

@@ -40,14 +40,6 @@ class Corner:
         if (self.res == "typ") != (self.cap == "typ"):
             raise KitError(f"corner {self.name}: the kit moves res and cap together, so give both as low or high")
 
-    def environment(self) -> dict:
-        """The SIGNOFF_* variables that a bench's post command reads."""
-        told = {"corner": self.name, "process": self.process, "vdd": self.vdd, "temp": self.temp,
-                "res": self.res, "cap": self.cap, **dict(self.params)}
-        return {f"SIGNOFF_{name.upper()}": f"{value:g}" if isinstance(value, float) else str(value)
-                for name, value in told.items()}
-
-
 # ----------------------------------------------------------------------------
 # Kits
 # ----------------------------------------------------------------------------

@@ -20,47 +20,13 @@ X{{ label }}_{{ loop.index0 }} {{ drain }} {{ gate }} {{ source }} {{ bulk }} sk
 * of the junctions. OUTP is high once INP has risen above INN by the
 * hysteresis H, and low once it has fallen below INN by H.
 
-.subckt adsm_comparator VDD VSS INP INN IB OUTP OUTN
+{% set table = cell("adsm_comparator") %}
+.subckt adsm_comparator {{ table.ports | join(" ") }}
 
-* IB input
-{{ fingers("MIB", "nfet", "IB", "IB", "VSS", "VSS", size.mib) -}}
-
-* Bulk-driven pair and boosting devices
-{{ fingers("M15A", "pfet", "DA", "GA", "VDD", "INP", size.m15) -}}
-{{ fingers("M15B", "pfet", "DB", "GB", "VDD", "INN", size.m15) -}}
-{{ fingers("M16A", "pfet", "NA", "GA", "VDD", "INN", size.m16) -}}
-{{ fingers("M16B", "pfet", "NB", "GB", "VDD", "INP", size.m16) -}}
-
-* Gate servo of side A
-{{ fingers("M17A", "nfet", "NA", "NA", "VSS", "VSS", size.m17) -}}
-{{ fingers("M19A", "nfet", "PA", "NA", "VSS", "VSS", size.m19) -}}
-{{ fingers("M20A", "pfet", "PA", "PA", "VDD", "VDD", size.m20) -}}
-{{ fingers("M21A", "pfet", "GA", "PA", "VDD", "VDD", size.m21) -}}
-{{ fingers("MKA", "nfet", "GA", "IB", "VSS", "VSS", size.mk) -}}
-
-* Gate servo of side B
-{{ fingers("M17B", "nfet", "NB", "NB", "VSS", "VSS", size.m17) -}}
-{{ fingers("M19B", "nfet", "PB", "NB", "VSS", "VSS", size.m19) -}}
-{{ fingers("M20B", "pfet", "PB", "PB", "VDD", "VDD", size.m20) -}}
-{{ fingers("M21B", "pfet", "GB", "PB", "VDD", "VDD", size.m21) -}}
-{{ fingers("MKB", "nfet", "GB", "IB", "VSS", "VSS", size.mk) -}}
-
-* Negative-resistance load
-{{ fingers("M22A", "nfet", "DA", "DA", "VSS", "VSS", size.m22) -}}
-{{ fingers("M22B", "nfet", "DB", "DB", "VSS", "VSS", size.m22) -}}
-{{ fingers("M23A", "nfet", "DA", "DB", "VSS", "VSS", size.m23) -}}
-{{ fingers("M23B", "nfet", "DB", "DA", "VSS", "VSS", size.m23) -}}
-
-* Output stage
-{{ fingers("M18A", "nfet", "OA", "DA", "VSS", "VSS", size.m18) -}}
-{{ fingers("M18B", "nfet", "OB", "DB", "VSS", "VSS", size.m18) -}}
-{{ fingers("MUA", "pfet", "OA", "GA", "VDD", "VDD", size.mu) -}}
-{{ fingers("MUB", "pfet", "OB", "GB", "VDD", "VDD", size.mu) -}}
-
-* Inverters
-{{ fingers("MNA", "nfet", "OUTN", "OA", "VSS", "VSS", size.inv_n) -}}
-{{ fingers("MPA", "pfet", "OUTN", "OA", "VDD", "VDD", size.inv_p) -}}
-{{ fingers("MNB", "nfet", "OUTP", "OB", "VSS", "VSS", size.inv_n) -}}
-{{ fingers("MPB", "pfet", "OUTP", "OB", "VDD", "VDD", size.inv_p) -}}
-
+{% for device in table.devices %}
+{% if loop.first or device.section != loop.previtem.section %}
+* {{ device.section }}
+{% endif %}
+{{ fingers(device.name, device.kind, device.drain, device.gate, device.source, device.bulk, size[device.size]) -}}
+{% endfor %}
 .ends adsm_comparator

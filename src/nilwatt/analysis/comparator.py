@@ -20,12 +20,12 @@ OVERDRIVES = (10, 30, 100, 300)
 # same triangle, so they differ from ours by far less.
 TOLERANCE  = 0.10
 
-# The triangle is held until HOLD, peaks at PEAK and ends at TRIANGLE_END.
-# The step runs end at STEP_END. Both follow the bench deck.
-HOLD         = 1e-3
-PEAK         = 49e-3
-TRIANGLE_END = 97e-3
-STEP_END     = 1e-3
+# The triangle's timing is read from its own v(vid), so that it stands in
+# the deck alone. Its hold ends at the last sample within this fraction of
+# the swing from the start, and a triangle that ends further than the second
+# fraction from its start was cut short.
+SETTLED  = 1e-6
+RETURNED = 0.01
 
 
 class ComparatorError(NilwattError):
@@ -47,8 +47,8 @@ class Crossing:
 # Waveform files
 # ----------------------------------------------------------------------------
 
-def read_waveform(path, end: float) -> dict:
-    """{vector: samples} of one wrdata file that runs from 0 to end seconds.
+def read_waveform(path) -> dict:
+    """{vector: samples} of one wrdata file that runs from 0.
 
     Lines that start with # are skipped, so a case file can say where it came from.
     """
@@ -96,9 +96,21 @@ def read_waveform(path, end: float) -> dict:
         raise ComparatorError(f"{path}: time runs backwards after {time[backwards[0]]:.6g} s")
     if time[0] != 0:
         raise ComparatorError(f"{path} starts at {time[0]:.6g} s, not at 0")
-    if time[-1] < end * (1 - 1e-9):
-        raise ComparatorError(f"{path} ends at {time[-1]:.6g} s, before {end:g} s; the run was cut short")
     return wave
+
+
+def triangle_times(wave, source) -> tuple:
+    """(end of the hold, peak) in s of the triangle in v(vid)."""
+    time, vid = wave["time"], wave["v(vid)"]
+    start, peak = float(vid[0]), int(np.argmax(vid))
+    swing = float(vid[peak]) - start
+    if not swing > 0:
+        raise ComparatorError(f"{source}: v(vid) never rises above its start")
+    if vid[-1] - start > RETURNED * swing:
+        raise ComparatorError(f"{source}: v(vid) ends {(vid[-1] - start) * 1e3:.4g} mV above its start at "
+                              f"{time[-1]:.6g} s; the run was cut short")
+    moved = np.flatnonzero(vid[:peak + 1] - start > SETTLED * swing)
+    return float(time[max(int(moved[0]) - 1, 0)]), float(time[peak])
 
 
 # ----------------------------------------------------------------------------
@@ -146,10 +158,11 @@ def time_mean(time, values, start: float) -> float:
 
 def trip_points(wave, source) -> tuple:
     """(upper, lower) trip points in V, the vid at which OUTP crosses v(vdd)/2 on each ramp."""
-    rise = edge(wave, "v(outp)", +1, HOLD, PEAK, "on the rising ramp", source)
-    fall = edge(wave, "v(outp)", -1, PEAK, math.inf, "on the falling ramp", source)
-    edge(wave, "v(outn)", -1, HOLD, PEAK, "on the rising ramp", source)
-    edge(wave, "v(outn)", +1, PEAK, math.inf, "on the falling ramp", source)
+    hold, peak = triangle_times(wave, source)
+    rise = edge(wave, "v(outp)", +1, hold, peak, "on the rising ramp", source)
+    fall = edge(wave, "v(outp)", -1, peak, math.inf, "on the falling ramp", source)
+    edge(wave, "v(outn)", -1, hold, peak, "on the rising ramp", source)
+    edge(wave, "v(outn)", +1, peak, math.inf, "on the falling ramp", source)
     return rise.of(wave["v(vid)"]), fall.of(wave["v(vid)"])
 
 
@@ -191,22 +204,23 @@ def figures(folder) -> list:
 
     # hysteresis
     source = folder / "tri.txt"
-    triangle = read_waveform(source, TRIANGLE_END)
+    triangle = read_waveform(source)
     upper, lower = trip_points(triangle, source)
+    hold, _ = triangle_times(triangle, source)
     found = [("h_mv", (upper - lower) / 2 * 1e3), ("vos_mv", (upper + lower) / 2 * 1e3)]
 
     # delays
     for overdrive in OVERDRIVES:
         source = folder / f"step{overdrive}.txt"
-        wave = read_waveform(source, STEP_END)
+        wave = read_waveform(source)
         found.append((f"tau{overdrive}_us", step_delay(wave, upper, lower, overdrive * 1e-3, source) * 1e6))
 
     # currents
     time = triangle["time"]
     found += [
-        ("i_supply_na",   -time_mean(time, triangle["i(vdd)"], HOLD) * 1e9),
-        ("i_well_inp_pa",  time_mean(time, triangle["i(vwp)"], HOLD) * 1e12),
-        ("i_well_inn_pa",  time_mean(time, triangle["i(vwn)"], HOLD) * 1e12),
+        ("i_supply_na",   -time_mean(time, triangle["i(vdd)"], hold) * 1e9),
+        ("i_well_inp_pa",  time_mean(time, triangle["i(vwp)"], hold) * 1e12),
+        ("i_well_inn_pa",  time_mean(time, triangle["i(vwn)"], hold) * 1e12),
     ]
     return found
 

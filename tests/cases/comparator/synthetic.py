@@ -11,13 +11,16 @@ from pathlib import Path
 
 import numpy as np
 
-from nilwatt.analysis.comparator import HOLD, PEAK, TRIANGLE_END
-
 HEADER = ("time", "v(vid)", "v(outp)", "v(outn)", "v(vdd)", "i(vdd)", "i(vwp)", "i(vwn)")
 VDD    = 0.45
 SPAN   = 60e-3
 SLOPE  = 2.5
 SIDE   = 1e-9
+
+# The triangle is held until HOLD, peaks at PEAK and ends at TRIANGLE_END
+HOLD         = 1e-3
+PEAK         = 49e-3
+TRIANGLE_END = 97e-3
 
 # Trip points of OUTP in V, and the OUTN edges just after them
 UPPER, LOWER = 9e-3, -7e-3

@@ -1,5 +1,5 @@
 # ============================================================================
-# probe.limits.toml    corners of the test project
+# adsm.limits.toml    three corners of a test tree
 # ============================================================================
 
 kind = "analog"
@@ -18,3 +18,17 @@ vdd     = 0.40
 temp    = -20
 res     = "high"
 cap     = "high"
+
+[[corner]]
+name    = "ff_hot_high"
+process = "ff"
+vdd     = 0.60
+temp    = 85
+res     = "low"
+cap     = "low"
+
+[[spec]]
+name   = "total_current"
+figure = "idle.i_total_na"
+max    = 1000
+unit   = "nA"

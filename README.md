@@ -20,8 +20,10 @@ built; the parts not built yet are listed in `signoff/pending`.
 
 ## 2. Tools
 
-The project runs on the tools below. `.ci/run` checks that they are on the
-machine and installs the Python packages into `.venv` inside the clone.
+The project runs on the tools below. The Makefile makes `.venv` inside the
+clone on first use, from Python 3.11 or else the machine's `python3`, and
+installs the package and its Python dependencies into it. `.ci/run` checks
+that the other tools are on the machine and installs what Debian must add.
 
 | Tool | Use |
 |---|---|
@@ -46,8 +48,10 @@ which is why both are listed.
 
 `make` runs the main job on the design point embedded in `design/adsm.toml`:
 it emits the netlists and benches, lays out the cells into `build/gds/`, and
-runs the comparator bench at tt, printing the hysteresis `h_mv` and the
-delays `tau10_us` to `tau300_us` among its figures.
+runs the comparator bench at tt on the schematic through `signoff sim`. That
+prints one line of the bench's figures, among them the hysteresis `h_mv` and
+the delays `tau10_us` to `tau300_us`, and a line for each comparator row
+saying whether the schematic meets it. It is not a sign-off.
 
     make
 
