@@ -32,7 +32,13 @@ inverters drive OUTP and OUTN.
 No current of the cell is set by a diode on a rail or a gate tied to a rail.
 The logic devices have L of 1 um. The layout draws each part of a
 bulk-driven device in its own n-well inside a closed p+ ring, and both
-pairs in two-dimensional common centroid with end dummies.
+input pairs in two-dimensional common centroid. The servo's nfets M17 and
+M19 share one two-row common-centroid array and its mirrors M20 and M21
+another, and MKA and MKB sit in one row about MIB at its centre. The load
+M22 and M23 and the output stage M18 and MU are mirrored about the cell's
+centre line, because a common centroid of the load costs more delay at
+ss_cold_low than the row allows (section 5). Every part of these devices
+ends in a dummy finger at each side.
 
 2. Interface
 ------------
@@ -50,12 +56,14 @@ integrator's common-mode feedback is to hold its outputs there.
 3. Sizes
 --------
 
-The sizes below are the design point of ``design/adsm.toml``, chosen by the
-sweep ``design/comparator_sweep.py`` (table ``design/comparator_sweep.csv``),
-which ran the comparator bench on the schematic at the nine corners with a
-lumped wiring budget of 30 fF on DA and DB, 60 fF on GA and GB, 30 fF on NA
-and NB, and 6 fF on OA, OB, OUTP and OUTN. Every device is drawn as fingers
-of the width and length given.
+The sizes below are the design point of ``design/adsm.toml``. The sweep
+``design/comparator_sweep.py`` (table ``design/comparator_sweep.csv``) chose
+them on the schematic at the nine corners, with a lumped wiring budget of
+30 fF on DA and DB, 60 fF on GA and GB, 30 fF on NA and NB, and 6 fF on OA,
+OB, OUTP and OUTN. The matched placement then split the servo devices into
+two parts of half the fingers each, which keeps their sizes, and narrowed
+the inverters to 0.42 um, which takes their gate capacitance off OA and OB.
+Every device is drawn as fingers of the width and length given.
 
 .. list-table::
    :header-rows: 1
@@ -79,19 +87,19 @@ of the width and length given.
    * - M17A, M17B
      - servo sense diodes
      - 1 x 1
-     - 8
+     - 2 parts of 4
    * - M19A, M19B
      - servo mirrors
      - 1 x 1
-     - 8
+     - 2 parts of 4
    * - M20A, M20B and M21A, M21B
      - servo pfet mirrors
      - 1 x 8
-     - 4
+     - 2 parts of 2
    * - MKA, MKB
      - servo sinks
      - 1 x 4
-     - 4
+     - 2 parts of 2
    * - M22A, M22B
      - load diodes
      - 1 x 0.5
@@ -110,7 +118,7 @@ of the width and length given.
      - 3
    * - inverters
      - nfet and pfet
-     - 1 x 1
+     - 0.42 x 1
      - 1 each
 
 4. Performance
@@ -136,80 +144,79 @@ left out. Every comparator row holds at every corner.
    * - tt
      - 10.90
      - 36.3
-     - 32.1
+     - 30.7
      - 42.3
-     - 1.05
-     - 1.05
+     - 1.41
+     - 1.41
    * - ss_cold_low
-     - 13.90
-     - 96.1
-     - 22.9
+     - 13.91
+     - 97.9
+     - 22.3
      - 12.9
-     - -1.51
-     - -1.50
+     - -1.20
+     - -1.20
    * - ss_cold_high
      - 11.50
-     - 41.2
-     - 38.9
+     - 41.8
+     - 38.3
      - 42.9
-     - 3.01
-     - 3.01
+     - 3.51
+     - 3.51
    * - ss_hot_low
      - 9.55
      - 33.6
-     - 25.8
+     - 24.2
      - 42.4
-     - -7.94
-     - -7.94
+     - 1.54
+     - 1.54
    * - ss_hot_high
-     - 9.70
-     - 37.5
-     - 38.6
-     - 42.0
-     - -3.05
-     - -3.05
+     - 9.72
+     - 36.7
+     - 34.2
+     - 41.9
+     - 6.64
+     - 6.64
    * - ff_cold_low
-     - 9.97
-     - 35.7
-     - 26.6
+     - 10.00
+     - 36.1
+     - 25.9
      - 43.8
-     - -0.80
-     - -0.80
+     - -0.50
+     - -0.50
    * - ff_cold_high
      - 11.37
-     - 40.1
-     - 45.5
+     - 39.6
+     - 42.5
      - 42.3
-     - 4.07
-     - 4.07
+     - 4.57
+     - 4.57
    * - ff_hot_low
-     - 9.12
-     - 25.0
-     - 10.1
-     - 62.8
-     - -7.18
-     - -7.18
+     - 9.10
+     - 24.8
+     - 9.0
+     - 60.5
+     - 2.30
+     - 2.30
    * - ff_hot_high
-     - 9.43
-     - 27.1
-     - 13.6
-     - 64.8
-     - -2.36
-     - -2.36
+     - 9.42
+     - 26.7
+     - 11.5
+     - 62.3
+     - 7.34
+     - 7.34
 
-The delay at ss_cold_low lies 3.9 us inside its 100 us row, and it is the
-cell's narrowest margin. Wiring on the load nodes DA and DB sets most of it:
-the first drawing, with long channel tracks and the gate bar of every device
-above its drain strap, gave 212 us there. The cell is 8371.7 um2.
+The delay at ss_cold_low lies 2.1 us inside its 100 us row, and it is the
+cell's narrowest margin. Wiring on the load node DA and the output node OA
+sets most of it: a lumped 40 fF on DA adds about 30 us there on the
+schematic, and 40 fF on OA about 23 us. The well currents include the kit's
+n-well diode on each input and the 0.35 to 0.5 pA that ngspice's minimum
+conductance puts across it. The cell is 10270 um2.
 
 The same run draws twenty fixed-seed mismatch samples at tt, printed by the
 stretch row ``comparator_hysteresis_mismatch``. Their H has a mean of
-9.6 mV and a standard deviation of 5.2 mV, from 0.24 to 19.1 mV, with 7 of
+9.9 mV and a standard deviation of 4.4 mV, from 2.4 to 19.7 mV, with 3 of
 the 20 outside the 5 to 15 mV of the corner row. The centre of the loop, the
-comparator's offset, has a standard deviation of 13.3 mV. Schematic runs of
-the same kind put most of the spread of H on the small load devices M22 and
-M23, and most of the offset, before the servo mirrors M20 and M21 were made
-larger, on those mirrors.
+comparator's offset, has a standard deviation of 13.5 mV.
 
 5. Known limits
 ---------------

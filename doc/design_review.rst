@@ -12,8 +12,9 @@ This table follows each finding of the plan's design review to the change
 that answers it and to the test or run that shows it. A finding whose part
 of the design is not built yet names the part of the work that will cover
 it, and stands in ``signoff/pending`` under a ``nilwatt:`` row until then.
-The cases of the second review of the plan follow in section 4, and the
-repairs of the first landing in section 5.
+The cases of the second review of the plan follow in section 4, the
+repairs of the first landing in section 5, and those of its layout in
+section 6.
 
 2. Findings covered by the work so far
 --------------------------------------
@@ -266,3 +267,59 @@ Every test named here runs in ``make test``.
      - ``make`` in a fresh copy of the tree with an empty HOME and a PATH of
        ``/usr/local/bin:/usr/bin:/bin``, once with Python 3.11 and once with
        the machine's Python 3.13.
+
+6. Repairs of the landed layout
+-------------------------------
+
+A review of the landed comparator layout found three faults. The table
+below names the repair of each and the test or run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Item
+     - Fault
+     - Repair
+     - Test or run
+   * - 1
+     - Only M15 and M16 were drawn in common centroid, and no nfet or pfet
+       row had a dummy.
+     - A placer of the project's own, ``parts.common_centroid``, draws any
+       number of devices in one row or an even number of rows about one
+       centre, and ``parts.dummy_border`` rings an array with dummy parts.
+       The servo's nfets M17 and M19 share a two-row array, its mirrors M20
+       and M21 another, and MKA and MKB sit in one row with MIB at its
+       centre. Every part of these arrays, of the input arrays and of the
+       load and output stage ends in a dummy finger at each side. The load
+       M22 and M23 and the output stage M18 and MU stay mirrored about the
+       centre line, which the pending row of the layout explains.
+     - ``test_common_centroid_puts_every_device_on_the_centre``,
+       ``test_common_centroid_refuses`` and
+       ``test_dummy_border_around_an_array``, and the layout report of
+       ``nilwatt layout``, which finds the five arrays in order and balanced
+       with end dummies 0.8 um from their outer gates.
+   * - 2
+     - The ring-and-dummy check read the generator's database and refused a
+       GDS.
+     - The check reads each written GDS with klayout.db (n-wells, p+ tap
+       rings, gates as poly over diffusion) and the declaration that the
+       layout step writes beside it, and ``nilwatt layout`` runs it on every
+       GDS of ``build/gds`` and fails on a flag.
+     - ``test_removed_ring_is_flagged``,
+       ``test_ring_open_on_one_side_is_flagged`` and
+       ``test_removed_end_dummy_is_flagged`` on planted copies of the built
+       GDS, ``test_comparator_passes`` on the clean one, and
+       ``test_layout_command_fails_on_a_planted_gds``.
+   * - 3
+     - The n-well junction of the bulk-driven inputs was in no netlist.
+     - The layout step writes the well area and perimeter of each
+       bulk-driven input, signoff compares the committed copy with the one
+       just built, and the comparator bench places the kit's n-well diode
+       on each input at schematic and extracted runs alike, with the
+       model's capacitance multipliers at zero because extraction already
+       gives the well's capacitance.
+     - ``test_hand_leakage_of_the_review_point`` and
+       ``test_bench_diodes_leak_the_hand_value`` (9.2 pA at 746 um2,
+       446 um, 85 C and 0.5 V reverse), the rebuilt check of the signoff
+       run, and the well rows of the comparator at every corner.

@@ -7,9 +7,9 @@ import os
 import shutil
 import subprocess
 import sys
-import types
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from nilwatt.cli import main
@@ -118,26 +118,17 @@ def test_python_m_runs_this_source(project):
 
 @pytest.fixture
 def registry(monkeypatch):
-    """The generator table and a recording GDS writer, with stand-ins where the layout library is not there yet."""
-    try:
-        cells = importlib.import_module("nilwatt.layout.cells")
-    except ModuleNotFoundError:
-        cells = types.ModuleType("nilwatt.layout.cells")
-        cells.GENERATORS = {}
-        monkeypatch.setitem(sys.modules, "nilwatt.layout.cells", cells)
-    try:
-        gds = importlib.import_module("nilwatt.layout.gds")
-    except ModuleNotFoundError:
-        gds = types.ModuleType("nilwatt.layout.gds")
-        monkeypatch.setitem(sys.modules, "nilwatt.layout.gds", gds)
-
+    """The generator table, and the project's GDS writer with a record of its calls."""
+    cells = importlib.import_module("nilwatt.layout.cells")
+    gds = importlib.import_module("nilwatt.layout.gds")
     written = []
+    real = gds.write_gds
 
     def write_gds(design, path, cell_name):
         written.append((design, Path(path), cell_name))
-        Path(path).write_bytes(b"GDS of " + cell_name.encode())
+        return real(design, path, cell_name)
 
-    monkeypatch.setattr(gds, "write_gds", write_gds, raising=False)
+    monkeypatch.setattr(gds, "write_gds", write_gds)
     return cells.GENERATORS, written
 
 
@@ -148,7 +139,7 @@ def probe_cell(design, table):
 
     cell = laygo2.object.database.Design(name="probe_cell", libname="nilwatt_tests")
     cell.append(laygo2.object.physical.Rect(xy=numpy.array([[0, 0], [100, int(design["resistor"]["l"] * 100)]]),
-                                            layer=["metal1", "drawing"]))
+                                            layer=["met1", "drawing"]))
     cell.params = {"ring_and_dummy": {"supply": table["ports"][0], "bulk_driven": [], "arrays": []}}
     return cell
 
@@ -158,12 +149,16 @@ def test_layout_writes_registered_cell(project, capsys, registry, monkeypatch):
     monkeypatch.setitem(generators, "probe_cell", probe_cell)
 
     assert main(["layout", "--design", DESIGN, "probe_cell"]) == 0
-    assert capsys.readouterr().out == "wrote build/gds/probe_cell.layout.txt\nwrote build/gds/probe_cell.gds\n"
-    assert (project / "build" / "gds" / "probe_cell.gds").read_bytes() == b"GDS of probe_cell"
+    assert capsys.readouterr().out == ("wrote build/gds/probe_cell.gds\nwrote build/gds/probe_cell.groups.json\n"
+                                       "wrote build/gds/probe_cell.layout.txt\n")
+    layout = kdb.Layout()
+    layout.read(str(project / "build" / "gds" / "probe_cell.gds"))
+    assert [cell.name for cell in layout.top_cells()] == ["probe_cell"]
     design, path, name = written[0]
     assert name == "probe_cell" and path.suffix == ".gds"
     assert design.rects["NoName_0"].xy.tolist() == [[0, 0], [100, 350]]
-    assert outputs(project) == ["build/gds/probe_cell.gds", "build/gds/probe_cell.layout.txt"]
+    assert outputs(project) == ["build/gds/probe_cell.gds", "build/gds/probe_cell.groups.json",
+                                "build/gds/probe_cell.layout.txt"]
 
 
 def test_layout_failure_writes_nothing(project, capsys, registry, monkeypatch):

@@ -15,6 +15,7 @@ from nilwatt.spice import Job, parse_figures, run
 ROOT    = Path(__file__).parents[1]
 SCHMITT = Path(__file__).parent / "cases" / "comparator" / "schmitt.spice"
 INCLUDE = re.compile(r"(?m)^\.include\s+\S*adsm_comparator\.spice[ \t]*$")
+WELL_DIODE = re.compile(r"(?m)^DWELL\S+ .*$")
 
 # The triangle moves 2.5 mV/ms, so each output delay moves its trip point
 # outward, by 0.075 mV for OUTP's 30 us rise and 0.125 mV for its 50 us fall.
@@ -25,6 +26,11 @@ LOWER_MV = -7 - 2.5 * 0.050
 def test_bench_on_schmitt_trigger(tmp_path):
     deck, count = INCLUDE.subn(lambda _: f'.include "{SCHMITT}"', (ROOT / "benches" / "comparator.sp").read_text())
     assert count == 1, "the bench deck no longer includes the comparator netlist on a line of its own"
+
+    # Drop the bench's well diodes: ngspice's gmin across them would blur the
+    # ideal cell's known pin currents, which are what this test holds.
+    deck, diodes = WELL_DIODE.subn("", deck)
+    assert diodes == 2, "the bench deck no longer places a well diode on each input"
     folder = tmp_path / "run"
     measured = run(Job(deck + "\n.end\n", folder)).values
 

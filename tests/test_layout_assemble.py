@@ -11,7 +11,8 @@ import pytest
 
 from nilwatt.layout import technology
 from nilwatt.layout.assemble import AXIS, AssemblyError, Device, assemble
-from nilwatt.layout.checks import check_cell
+from nilwatt.layout.checks import DECLARATION, check_cell
+from nilwatt.layout.declaration import declaration_path, read_declaration, write_declaration
 from nilwatt.layout.gds import write_gds
 from nilwatt.layout.primitives import MosGeometry
 
@@ -143,9 +144,12 @@ def test_flipped_rows_hang_upside_down_and_connect():
 
 def test_flipped_ring_encloses_its_well(tmp_path):
     design = build(flip=[1])
-    findings = check_cell(design, "VDD", ["MP1"], [])
-    assert [finding.passed for finding in findings] == [True]
-    write_gds(design, tmp_path / "flipped.gds", "flipped")
+    design.params[DECLARATION] = {"supply": "VDD", "bulk_driven": ["MP1"], "arrays": []}
+    gds = write_gds(design, tmp_path / "flipped.gds", "flipped")
+    write_declaration(design, declaration_path(gds), "flipped")
+    findings = check_cell(gds, read_declaration(declaration_path(gds)))
+    assert [finding.item for finding in findings if finding.item.startswith("ring")] == ["ring MP1"]
+    assert all(finding.passed for finding in findings)
 
 
 def neighbours(design, net_a, net_b):

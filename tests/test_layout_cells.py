@@ -11,6 +11,7 @@ import pytest
 
 from nilwatt.design import CELLS, load_cell, load_design
 from nilwatt.layout import parts
+from nilwatt.layout import comparator as comparator_layout
 from nilwatt.layout.comparator import comparator
 from nilwatt.layout.checks import DECLARATION
 from nilwatt.layout.gds import write_gds
@@ -66,9 +67,53 @@ def test_pairs_a_b_over_b_a(drawn, side_a, side_b):
     assert rows in drawn.params[DECLARATION]["arrays"]
 
 
-def test_centroid_rows_for_four_parts():
-    assert parts.centroid_rows(["A1", "A2", "A3", "A4"], ["B1", "B2", "B3", "B4"]) == [
-        ["A1", "B1", "A3", "B3"], ["B2", "A2", "B4", "A4"]]
+def centres(rows):
+    """{device: (x, y)} of each device's parts in an array of single-letter devices and a digit."""
+    found = {}
+    for y, row in enumerate(rows):
+        for x, name in enumerate(row):
+            found.setdefault(name[0], []).append((x, y))
+    return {device: tuple(sum(axis) / len(places) for axis in zip(*places)) for device, places in found.items()}
+
+
+@pytest.mark.parametrize("devices, rows", [
+    ([("A", ["A1", "A2"]), ("B", ["B1", "B2"])], 1),
+    ([("A", ["A1", "A2"]), ("B", ["B1", "B2"])], 2),
+    ([("A", ["A1", "A2", "A3", "A4"]), ("B", ["B1", "B2", "B3", "B4"]), ("C", ["C1", "C2", "C3", "C4"])], 2),
+    ([("A", list("abcd")), ("B", list("efgh")), ("C", list("ijkl")), ("D", list("mnop"))], 4),
+])
+def test_common_centroid_puts_every_device_on_the_centre(devices, rows):
+    drawn = parts.common_centroid(devices, rows)
+    assert len(drawn) == rows and len({len(row) for row in drawn}) == 1
+    assert sorted(name for row in drawn for name in row) == sorted(name for _, names in devices for name in names)
+    centre = ((len(drawn[0]) - 1) / 2, (rows - 1) / 2)
+    named = [[next(device for device, names in devices if name in names) + name for name in row] for row in drawn]
+    assert set(centres(named).values()) == {centre}
+
+
+def test_common_centroid_turns_and_middle_part():
+    assert parts.common_centroid([("A", ["A1", "A2"]), ("B", ["B1", "B2"])]) == [["A1", "B1", "B2", "A2"]]
+    assert parts.common_centroid([("K", ["K1", "K2"]), ("L", ["L1", "L2"]), ("I", ["I1"])]) == [
+        ["K1", "L1", "I1", "L2", "K2"]]
+
+
+@pytest.mark.parametrize("devices, rows, words", [
+    ([("A", ["A1"]), ("B", ["B1"])], 1, "do not share out evenly"),
+    ([("A", ["A1", "A2"]), ("B", ["B1", "B2", "B3"])], 2, "do not share out evenly"),
+    ([("A", ["A1", "A2"]), ("B", ["B1", "B2"])], 3, "one row or an even number"),
+    ([("A", ["A1", "A2"])], 1, "two devices or more"),
+])
+def test_common_centroid_refuses(devices, rows, words):
+    with pytest.raises(LayoutError, match=words):
+        parts.common_centroid(devices, rows)
+
+
+def test_dummy_border_around_an_array():
+    bordered = parts.dummy_border([["A1", "B1"], ["B2", "A2"]], lambda index: f"D{index}")
+    assert bordered == [["D0", "D1", "D2", "D3"], ["D4", "A1", "B1", "D5"], ["D6", "B2", "A2", "D7"],
+                        ["D8", "D9", "D10", "D11"]]
+    with pytest.raises(LayoutError, match="parts in every row"):
+        parts.dummy_border([["A1"], []], str)
 
 
 def test_load_nodes_short_and_apart(drawn):
@@ -82,8 +127,10 @@ def test_load_nodes_short_and_apart(drawn):
 
 
 def test_mirrored_sides_get_mirrored_tracks(drawn):
+    # The servo's nets come from common-centroid arrays, whose sides differ
+    # in span by design, so only the mirrored load and output are held here.
     routing = drawn.params["routing"]
-    for side_a, side_b in (("DA", "DB"), ("OA", "OB"), ("GA", "GB"), ("NA", "NB")):
+    for side_a, side_b in (("DA", "DB"), ("OA", "OB"), ("OUTN", "OUTP")):
         a, b = routing[side_a]["track"], routing[side_b]["track"]
         assert abs((a["x1"] - a["x0"]) - (b["x1"] - b["x0"])) <= 2 * COLUMN_PITCH, (side_a, side_b)
 
@@ -118,7 +165,7 @@ def test_unringed_rows_start_their_diffusion_at_one_height(drawn):
         mirrored = -1 if instance.transform == "MX" else 1
         edge = instance.xy[1] + mirrored * geometry.diff_bottom
         rows.setdefault(int(instance.xy[1]), set()).add(int(edge))
-    assert len(rows) == 2
+    assert len(rows) == len(comparator_layout.ROWS) - 4
     assert all(len(edges) == 1 for edges in rows.values())
 
 
@@ -135,7 +182,7 @@ def test_bulk_driven_parts_declared_with_rings_and_dummies(drawn, table, cell_ta
 
 def test_other_pfets_share_the_supply_well(drawn):
     wells = [rect for rect in drawn.rects.values() if list(rect.layer) == ["nwell", "drawing"]]
-    assert [rect.netname for rect in wells] == ["VDD"]
+    assert wells and {rect.netname for rect in wells} == {"VDD"}
 
 
 # ----------------------------------------------------------------------------
@@ -154,7 +201,7 @@ def test_missing_sizes_table_is_refused(cell_table):
         comparator({"point": {"ib_na": 5.0}}, cell_table)
 
 
-@pytest.mark.parametrize("parts, words", [(3, "even and equal"), (0, "parts = 0"), ("two", "parts = 'two'")])
+@pytest.mark.parametrize("parts, words", [(3, "do not share out evenly"), (0, "parts = 0"), ("two", "parts = 'two'")])
 def test_pair_parts_refused(table, cell_table, parts, words):
     changed = copy.deepcopy(table)
     changed["comparator"]["sizes"]["m15"]["parts"] = parts

@@ -43,7 +43,9 @@ def layout(args, kit):
     try:
         from nilwatt.layout.cells import GENERATORS
         from nilwatt.layout.checks import check_layouts
+        from nilwatt.layout.declaration import declaration_path, write_declaration
         from nilwatt.layout.gds import write_gds
+        from nilwatt.layout.wells import write_well_views
     except ImportError as error:
         raise NilwattError(f"the layout library does not import ({error})") from None
 
@@ -65,12 +67,9 @@ def layout(args, kit):
         except Exception as error:
             raise NilwattError(f"cell {name}: the generator failed with {type(error).__name__}: {error}") from None
 
-    # check rings and dummies before any GDS is written
-    for path in check_layouts(built, "build/gds"):
-        print(f"wrote {path.as_posix()}")
-
-    # Write each file under a temporary name that keeps the .gds suffix, since
-    # the writer may pick the format by it. Move the files in only at the end.
+    # Write each GDS and its declaration under temporary names, the GDS keeping
+    # its .gds suffix, since the writer may pick the format by it. Move the
+    # files in only when every cell is written.
     folder = Path("build/gds")
     folder.mkdir(parents=True, exist_ok=True)
     staged = []
@@ -81,15 +80,28 @@ def layout(args, kit):
             write_gds(design_object, str(temporary), name)
             if not temporary.is_file() or temporary.stat().st_size == 0:
                 raise NilwattError(f"cell {name}: write_gds wrote nothing")
+            declared = declaration_path(temporary)
+            staged.append((declared, declaration_path(folder / f"{name}.gds")))
+            try:
+                write_declaration(design_object, declared, name)
+            except NilwattError as error:
+                raise NilwattError(f"cell {name}: {error}") from None
     except Exception as error:
         for temporary, _ in staged:
             temporary.unlink(missing_ok=True)
         if isinstance(error, NilwattError):
             raise
-        raise NilwattError(f"cell {name}: writing GDS failed with {type(error).__name__}: {error}") from None
+        raise NilwattError(f"cell {name}: writing its GDS or declaration failed with {type(error).__name__}: {error}") from None
     for temporary, path in staged:
         os.replace(temporary, path)
         print(f"wrote {path.as_posix()}")
+
+    # wells of the bulk-driven inputs, for the benches' diodes
+    for path in write_well_views(built, folder):
+        print(f"wrote {path.as_posix()}")
+
+    # check every GDS of the folder, then fail on any flag
+    check_layouts(folder, shown=lambda path: print(f"wrote {path.as_posix()}"))
     return 0
 
 

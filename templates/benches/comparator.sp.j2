@@ -43,6 +43,36 @@ VWN   innd inn 0
 XDUT vdd 0 inp inn ib outp outn adsm_comparator
 
 * ----------------------------------------------------------------------------
+* Well junctions
+* ----------------------------------------------------------------------------
+* Each bulk-driven input is an n-well on the p substrate, whose junction
+* leaks into the pin. Neither netlist holds that junction, so the kit's ps2nw
+* diode stands for each well that the layout step measured, at schematic and
+* extracted runs alike. The wells come from the committed view beside the
+* cell's device table, and signoff/adsm.toml includes the diode's model.
+* Area and pj go in um2 and um, since ngspice scales only a diode's W and L
+* and the kit gives the diode's densities per um2 and per um.
+*
+* The kit sets the diode's two capacitance multipliers only in its ngspice
+* corners, which signoff does not load. Set them to zero, so that the diode
+* adds no second copy of the well capacitance that extraction gives. The
+* multipliers scale no current, and sources hold both pins.
+*
+* ngspice puts its gmin of 1e-12 S across each junction, which adds 0.35 to
+* 0.5 pA to each pin's current at the inputs' common mode.
+
+{% include "design/cells/adsm_comparator.wells.spice" %}
+.param sky130_fd_pr__model__parasitic__diode_ps2nw__ajunction_mult = 0
+.param sky130_fd_pr__model__parasitic__diode_ps2nw__pjunction_mult = 0
+{% set comparator = cell("adsm_comparator") %}
+{#- pfet bulks that are ports other than the supply #}
+{% set pins = comparator.devices | selectattr("kind", "eq", "pfet") | map(attribute="bulk")
+              | select("in", comparator.ports) | reject("eq", "VDD") | unique | list %}
+{% for pin in pins %}
+DWELL{{ pin }} 0 {{ pin | lower }} sky130_fd_pr__model__parasitic__diode_ps2nw area={well_area_{{ pin }}} pj={well_perimeter_{{ pin }}}
+{% endfor %}
+
+* ----------------------------------------------------------------------------
 * Runs
 * ----------------------------------------------------------------------------
 

@@ -1,20 +1,22 @@
 # ============================================================================
-# checks.py    ring and dummy check of drawn cells
+# checks.py    ring and dummy check of written GDS cells
 # ============================================================================
 
+import os
+import textwrap
 from dataclasses import dataclass
 from itertools import combinations
 from pathlib import Path
 
 import klayout.db as kdb
-from laygo2.object.database import Design
 
-from .gds import design_shapes
-from .technology import LayoutError
+# Generators still take DECLARATION from here, the key of their design.params.
+from .declaration import (DECLARATION, LayoutCheckError, array_rows, declaration_path,
+                          read_declaration)
+from .technology import UNIT_M, gds_layer
 
-# Key of design.params under which a generator declares what to check
-DECLARATION = "ring_and_dummy"
-TRANSISTORS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+LAYERS = ("nwell", "diff", "tap", "poly", "licon1", "psdm")
+REPORT_WIDTH = 92
 
 # An end dummy counts where its gate lies within this many nm of the array's
 # outer gate, edge to edge. The templates leave 0.8 um there, one diffusion
@@ -26,10 +28,6 @@ DUMMY_REACH = 1000
 CENTROID_SLACK = 5
 
 
-class LayoutCheckError(LayoutError):
-    """A cell that the ring and dummy check flags or cannot check."""
-
-
 @dataclass(frozen=True)
 class Finding:
     item:    str
@@ -38,109 +36,145 @@ class Finding:
 
 
 # ----------------------------------------------------------------------------
-# Drawn shapes
+# Written shapes
 # ----------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Gate:
     box:    kdb.Box
     owner:  str
-    active: bool
+
+    @property
+    def active(self):
+        return self.owner is not None
+
+
+def _key(box):
+    return (box.left, box.bottom, box.right, box.top)
+
+
+def _um(value):
+    return f"{value / 1000:.3f}"
+
+
+def _count(number, noun):
+    return f"{number} {noun}" + ("" if number == 1 else "s")
 
 
 class Drawn:
-    """The flattened rectangles of a design, the same that the GDS writer writes."""
+    """The flattened layers of a written GDS, and its gates owned by the declared parts."""
 
-    def __init__(self, design):
-        if not isinstance(design, Design):
-            raise LayoutCheckError(f"expected a drawn cell, not {type(design).__name__}")
-        self.devices = {name: instance for name, instance in design.virtual_instances.items()
-                        if instance.cellname in TRANSISTORS}
-        self.layers = {}
-        self.owned = {}
+    def __init__(self, path, declared):
+        if not isinstance(path, (str, os.PathLike)):
+            raise LayoutCheckError(f"expected a GDS file, not {type(path).__name__}")
+        path = Path(path)
+        if not path.is_file():
+            raise LayoutCheckError(f"no GDS at {path.as_posix()}")
+        layout = kdb.Layout()
         try:
-            shapes = design_shapes(design)
-        except LayoutError as error:
-            raise LayoutCheckError(f"the cell cannot be flattened: {error}") from None
-        for layer, corners, net, where in shapes:
-            (x0, y0), (x1, y1) = corners.astype(int).tolist()
-            box = kdb.Box(x0, y0, x1, y1)
-            owner = where.split("/")[0]
-            self.layers.setdefault(layer[0], []).append((box, net, owner))
-            self.owned.setdefault((owner, layer[0]), kdb.Region()).insert(box)
-        if not self.layers:
-            raise LayoutCheckError("the cell has no drawn shapes")
+            layout.read(str(path))
+        except RuntimeError as error:
+            raise LayoutCheckError(f"{path.name} cannot be read ({error})") from None
+        tops = list(layout.top_cells())
+        if len(tops) != 1:
+            names = ", ".join(cell.name for cell in tops) or "none"
+            raise LayoutCheckError(f"{path.name} has {len(tops)} top cells ({names}), not one")
+        top = tops[0]
+        if top.bbox().empty():
+            raise LayoutCheckError(f"{path.name} has no drawn shapes")
+        if top.name != declared.cell:
+            raise LayoutCheckError(f"{path.name} holds cell {top.name}, but its declaration is of {declared.cell}")
+        if abs(layout.dbu - UNIT_M * 1e6) > 1e-9:
+            raise LayoutCheckError(f"{path.name} has a database unit of {layout.dbu} um, not the 1 nm "
+                                   f"of its declared gates")
+
+        # Flatten every layer the check reads
+        self.regions = {}
+        for name in LAYERS:
+            index = layout.find_layer(*gds_layer((name, "drawing")))
+            region = kdb.Region() if index is None else kdb.Region(top.begin_shapes_rec(index))
+            self.regions[name] = region.merged()
+
+        # Gates and their owners
+        owners = {box: name for name, part in declared.parts.items() for box in part.gates}
+        self.gates = []
+        for piece in (self.region("poly") & self.region("diff")).merged().each():
+            box = piece.bbox()
+            owner = owners.get(_key(box)) if piece.is_box() else None
+            self.gates.append(Gate(box, owner))
+        self.active = {name: [] for name in declared.parts}
+        for gate in self.gates:
+            if gate.active:
+                self.active[gate.owner].append(gate)
+        lost = [f"{name} ({len(part.gates) - len(self.active[name])} of {len(part.gates)})"
+                for name, part in declared.parts.items() if len(self.active[name]) < len(part.gates)]
+        if lost:
+            raise LayoutCheckError(f"{path.name} lacks declared gates of {', '.join(lost)}")
 
     def region(self, layer):
+        return self.regions[layer]
+
+    def gates_of(self, name):
         region = kdb.Region()
-        for box, _, _ in self.layers.get(layer, []):
-            region.insert(box)
-        return region.merged()
-
-    def of(self, owner, layer):
-        return self.owned.get((owner, layer), kdb.Region()).merged()
-
-    def gates(self):
-        """Every poly rectangle where it crosses diffusion, as one gate each."""
-        diffusion = self.region("diff")
-        found = []
-        for box, net, owner in self.layers.get("poly", []):
-            instance = self.devices.get(owner)
-            active = instance is not None and net == str(instance.params.get("g"))
-            for piece in (kdb.Region(box) & diffusion).each():
-                found.append(Gate(piece.bbox(), owner, active))
-        return found
+        for gate in self.active[name]:
+            region.insert(gate.box)
+        return region
 
 
 # ----------------------------------------------------------------------------
-# Declaration
+# Wells
 # ----------------------------------------------------------------------------
 
-def _names(value, what):
-    if not isinstance(value, (list, tuple)) or not all(isinstance(name, str) and name for name in value):
-        raise LayoutCheckError(f"{what} must be a list of device names, not {value!r}")
-    if len(set(value)) != len(value):
-        raise LayoutCheckError(f"{what} names a device twice")
-    return list(value)
+def _pfets(drawn):
+    """Declared parts with a gate in an n-well."""
+    wells = drawn.region("nwell")
+    return [name for name in drawn.active if not drawn.gates_of(name).interacting(wells).is_empty()]
 
 
-def _array(value):
-    """A matched array as a list of rows; a plain list of names is one row."""
-    if isinstance(value, (list, tuple)) and value and all(isinstance(row, (list, tuple)) for row in value):
-        rows = [_names(row, "a row of a matched array") for row in value]
-    else:
-        rows = [_names(value, "a matched array")]
-    names = [name for row in rows for name in row]
-    if len(set(names)) != len(names):
-        raise LayoutCheckError("a matched array names a device twice")
-    if any(not row for row in rows) or len(names) < 2:
-        raise LayoutCheckError("a matched array needs at least two parts, and a part in every row")
-    return rows
+def check_bulks(drawn, declared):
+    """A pfet whose bulk is not the supply must be declared bulk-driven."""
+    findings = []
+    for name in sorted(_pfets(drawn)):
+        bulk = declared.parts[name].nets["b"]
+        if bulk != declared.supply and name not in declared.bulk_driven:
+            findings.append(Finding(f"ring {name}", False, f"its well is {bulk}, not {declared.supply}, "
+                                                            f"but it is not declared bulk-driven"))
+    return findings
 
 
-def declaration(design):
-    """(supply, bulk-driven parts, arrays) that a generator declared on its design.
+def check_wells(drawn, declared):
+    """Every n-well that holds a gate is the supply well or a declared bulk-driven part's.
 
-    Each array is a list of rows, bottom first, each a list of part names
-    from left to right; a plain list of names declares a single row.
+    The supply well is an n-well in which a part whose bulk is the supply has
+    a gate.
     """
-    params = getattr(design, "params", None) or {}
-    declared = params.get(DECLARATION) if isinstance(params, dict) else None
-    if declared is None:
-        name = getattr(design, "name", "?")
-        raise LayoutCheckError(f"cell {name} declares no bulk-driven devices or matched arrays "
-                               f"(design.params['{DECLARATION}'])")
-    if not isinstance(declared, dict) or set(declared) != {"supply", "bulk_driven", "arrays"}:
-        raise LayoutCheckError(f"the ring and dummy declaration must hold supply, bulk_driven and "
-                               f"arrays, not {declared!r}")
-    supply = declared["supply"]
-    if not isinstance(supply, str) or not supply:
-        raise LayoutCheckError(f"the supply must be a net name, not {supply!r}")
-    bulk_driven = _names(declared["bulk_driven"], "bulk_driven")
-    arrays = declared["arrays"]
-    if not isinstance(arrays, (list, tuple)):
-        raise LayoutCheckError(f"arrays must be a list of device lists, not {arrays!r}")
-    return supply, bulk_driven, [_array(array) for array in arrays]
+    findings = []
+    supplied, driven = 0, 0
+    for well in drawn.region("nwell").each():
+        inside = [gate for gate in drawn.gates if well.touches(gate.box)]
+        if not inside:
+            continue
+        owners = sorted({gate.owner for gate in inside if gate.active})
+        if any(declared.parts[name].nets["b"] == declared.supply for name in owners):
+            supplied += 1
+            continue
+        if any(name in declared.bulk_driven for name in owners):
+            driven += 1
+            continue
+        reason = (f"no part whose bulk is {declared.supply} has a gate in it, so it is not the supply well, "
+                  f"and no declared bulk-driven part is drawn in it")
+        if owners:
+            findings.append(Finding(f"well {' '.join(owners)}", False, reason))
+        else:
+            corner = well.bbox()
+            findings.append(Finding(f"well at {_um(corner.left)}, {_um(corner.bottom)} um", False,
+                                    f"it holds {_count(len(inside), 'gate')} of no declared part, {reason}"))
+    if findings:
+        return findings
+    if not supplied + driven:
+        return [Finding("wells", True, "no n-well holds a gate")]
+    return [Finding("wells", True, f"{_count(supplied, 'supply well')} and {_count(driven, 'well')} of "
+                                   f"bulk-driven parts hold every gate in an n-well")]
 
 
 # ----------------------------------------------------------------------------
@@ -162,23 +196,15 @@ def _rings(drawn):
 def check_ring(drawn, name, rings):
     """A bulk-driven part alone in its n-well, inside a closed, contacted p+ ring."""
     item = f"ring {name}"
-    instance = drawn.devices.get(name)
-    if instance is None:
-        raise LayoutCheckError(f"bulk-driven device {name} is not drawn in the cell")
-    if instance.cellname != "pfet_01v8_lvt":
-        raise LayoutCheckError(f"bulk-driven device {name} is a {instance.cellname}, not a pfet")
-    diffusion = drawn.of(name, "diff")
-    if diffusion.is_empty():
-        raise LayoutCheckError(f"bulk-driven device {name} has no drawn diffusion")
-
+    diffusion = drawn.region("diff").interacting(drawn.gates_of(name))
     wells = drawn.region("nwell")
     if not (diffusion - wells).is_empty():
         return Finding(item, False, "its diffusion is not wholly inside an n-well")
     well = wells.interacting(diffusion)
     if well.count() != 1:
         return Finding(item, False, f"its diffusion spans {well.count()} n-wells")
-    others = sorted(owner for owner in drawn.devices if owner != name
-                    and not (drawn.of(owner, "diff") & well).is_empty())
+    others = sorted(owner for owner in drawn.active if owner != name
+                    and not drawn.gates_of(owner).interacting(well).is_empty())
     if others:
         return Finding(item, False, f"its n-well also holds {', '.join(others)}")
 
@@ -204,18 +230,19 @@ def _end(gates, outer, side):
 
 
 def _judge_end(outer, neighbour, side):
+    name = outer.owner
     if neighbour is None:
-        return f"no gate {side} of {outer.owner}"
+        return f"no gate {side} of {name}"
     if neighbour.active:
-        return f"the gate {side} of {outer.owner} is an active finger of {neighbour.owner}"
+        return f"the gate {side} of {name} is an active finger of {neighbour.owner}"
     gap = (outer.box.left - neighbour.box.right) if side == "left" else (neighbour.box.left - outer.box.right)
     if gap > DUMMY_REACH:
-        return f"the {side} dummy is {gap / 1000:.3f} um from the outer gate, past {DUMMY_REACH / 1000:.3f} um"
+        return f"the {side} dummy of {name} is {_um(gap)} um from its outer gate, past {_um(DUMMY_REACH)} um"
     if neighbour.box.width() != outer.box.width():
-        return (f"the {side} dummy is {neighbour.box.width() / 1000:.3f} um long, "
-                f"the outer gate {outer.box.width() / 1000:.3f} um")
+        return (f"the {side} dummy of {name} is {_um(neighbour.box.width())} um long, "
+                f"its outer gate {_um(outer.box.width())} um")
     if neighbour.box.bottom > outer.box.bottom or neighbour.box.top < outer.box.top:
-        return f"the {side} dummy does not span the outer gate's width"
+        return f"the {side} dummy of {name} does not span its outer gate's width"
     return None
 
 
@@ -237,10 +264,10 @@ def _check_row(row, mine, gates):
     centres = sorted(row, key=lambda name: sum(g.box.center().x for g in mine[name]) / len(mine[name]))
     if centres != row:
         return [f"its parts are drawn in the order {' '.join(centres)}"], None
-    beside = [gate for gate in gates if min(gate.box.top, top) > max(gate.box.bottom, bottom)]
+    level = [gate for gate in gates if min(gate.box.top, top) > max(gate.box.bottom, bottom)]
     left = min(active, key=lambda gate: gate.box.left)
     right = max(active, key=lambda gate: gate.box.right)
-    ends = (_end(beside, left, "left"), _end(beside, right, "right"))
+    ends = (_end(level, left, "left"), _end(level, right, "right"))
     faults = [fault for fault in (_judge_end(left, ends[0], "left"), _judge_end(right, ends[1], "right"))
               if fault]
     if faults:
@@ -255,17 +282,15 @@ def _centroid(active):
     return x, y
 
 
-def _balance(drawn, rows, mine):
+def _balance(declared, rows, mine):
     """Faults where a device's gates are not centred on the array's centre.
 
     The parts of one device are those whose four terminals share their nets.
     """
     sides = {}
     for name in [name for row in rows for name in row]:
-        params = drawn.devices[name].params
-        if not isinstance(params, dict) or any(not params.get(key) for key in ("d", "g", "s", "b")):
-            raise LayoutCheckError(f"matched part {name} does not name the nets of its four terminals")
-        sides.setdefault(tuple(str(params[key]) for key in ("d", "g", "s", "b")), []).append(name)
+        nets = declared.parts[name].nets
+        sides.setdefault(tuple(nets[key] for key in ("d", "g", "s", "b")), []).append(name)
     if len(sides) < 2:
         return ["its parts all belong to one device, so nothing in it is matched"]
     centre = _centroid([gate for found in mine.values() for gate in found])
@@ -279,27 +304,20 @@ def _balance(drawn, rows, mine):
     return faults
 
 
-def check_array(drawn, rows, gates):
+def check_array(drawn, declared, rows):
     """A matched array in its declared rows and order, a dummy at each end of each row,
     and the gates of each of its devices centred on the array's centre.
 
     rows is a list of rows, or a plain list of names for a single row.
     """
-    rows = _array(rows)
+    rows = array_rows(rows)
     item = "dummies " + " / ".join(" ".join(row) for row in rows)
-    for row in rows:
-        for name in row:
-            if name not in drawn.devices:
-                raise LayoutCheckError(f"matched part {name} is not drawn in the cell")
-    mine = {name: [gate for gate in gates if gate.owner == name and gate.active] for row in rows for name in row}
-    for name, found in mine.items():
-        if not found:
-            raise LayoutCheckError(f"matched part {name} has no drawn gate")
+    mine = {name: drawn.active[name] for row in rows for name in row}
 
     faults, gaps = [], []
     for index, row in enumerate(rows):
         prefix = f"row {index + 1}: " if len(rows) > 1 else ""
-        found, ends = _check_row(row, mine, gates)
+        found, ends = _check_row(row, mine, drawn.gates)
         faults += [prefix + fault for fault in found]
         gaps += ends or []
     if faults:
@@ -308,10 +326,10 @@ def check_array(drawn, rows, gates):
     for (a, band_a), (b, band_b) in combinations(enumerate(bands), 2):
         if min(band_a[1], band_b[1]) > max(band_a[0], band_b[0]):
             return Finding(item, False, f"its rows {a + 1} and {b + 1} are drawn in one row")
-    faults = _balance(drawn, rows, mine)
+    faults = _balance(declared, rows, mine)
     if faults:
         return Finding(item, False, ", and ".join(faults))
-    spread = f"{min(gaps) / 1000:.3f}" + (f" to {max(gaps) / 1000:.3f}" if max(gaps) > min(gaps) else "")
+    spread = _um(min(gaps)) + (f" to {_um(max(gaps))}" if max(gaps) > min(gaps) else "")
     return Finding(item, True, f"in order and balanced, end dummies {spread} um from the outer gates")
 
 
@@ -319,40 +337,46 @@ def check_array(drawn, rows, gates):
 # Whole cell
 # ----------------------------------------------------------------------------
 
-def check_cell(design, supply, bulk_driven, arrays):
-    """Findings of the ring and dummy check on one drawn cell.
+def check_cell(path, declared):
+    """Findings of the ring and dummy check on one written GDS and its declaration.
 
-    Every pfet whose bulk is not the supply must be among bulk_driven.
-    Raises LayoutCheckError where the cell or the lists cannot be checked.
+    Raises LayoutCheckError where the GDS cannot be checked against the
+    declaration.
     """
-    drawn = Drawn(design)
-    findings = []
-    for name, instance in sorted(drawn.devices.items()):
-        bulk = instance.params.get("b") if isinstance(instance.params, dict) else None
-        if instance.cellname == "pfet_01v8_lvt" and bulk != supply and name not in bulk_driven:
-            findings.append(Finding(f"ring {name}", False,
-                                    f"its well is {bulk}, not {supply}, but it is not declared bulk-driven"))
+    drawn = Drawn(path, declared)
+    findings = check_bulks(drawn, declared)
     rings = _rings(drawn)
-    findings += [check_ring(drawn, name, rings) for name in bulk_driven]
-    gates = drawn.gates()
-    findings += [check_array(drawn, array, gates) for array in arrays]
+    findings += [check_ring(drawn, name, rings) for name in declared.bulk_driven]
+    findings += check_wells(drawn, declared)
+    findings += [check_array(drawn, declared, rows) for rows in declared.arrays]
     return findings
 
 
-def report_text(name, findings, bulk_driven, arrays):
+def report_text(gds, declared, findings):
     flagged = [finding for finding in findings if not finding.passed]
-    lines = [
-        f"{name} ring and dummy check, written by nilwatt layout",
-        "",
-        "The check ran on the drawn rectangles of the generated cell, flattened as the GDS writer",
-        f"writes them. Each of the {len(bulk_driven)} bulk-driven parts must sit alone in an n-well inside a",
-        f"closed, contacted p+ ring. Each row of the {len(arrays)} matched arrays must lie in one drawn",
-        "row of its own in its declared order, with a dummy gate of the same length and at least",
-        f"the same width within {DUMMY_REACH / 1000:.3f} um of each outer gate. The gates of each device of",
-        f"an array must be centred on the array's centre within {CENTROID_SLACK} nm. Spacings, enclosures",
-        "and connections are left to signoff's DRC and LVS and were not checked here.",
-        "",
+    supply = declared.supply
+    paragraphs = [
+        f"The check ran on the written GDS {gds.name}, flattened from its one top cell {declared.cell}, "
+        f"with the parts and matched arrays that the layout step declared in {declaration_path(gds).name}. "
+        "A gate is poly over diffusion. It is an active gate of a part where it coincides with one of "
+        "that part's declared gates, and a dummy or a gate of no declared part otherwise.",
+
+        f"Each of the {len(declared.bulk_driven)} bulk-driven parts must sit alone in an n-well inside a "
+        "closed, contacted p+ ring, a loop of tap over p+ implant outside the n-wells with licon on it. "
+        f"An n-well in which a part whose bulk is {supply} has a gate is the supply well. Every other "
+        "n-well that holds a gate must hold a declared bulk-driven part, and every part with a gate in "
+        f"an n-well whose bulk is not {supply} must be declared bulk-driven.",
+
+        f"Each row of the {len(declared.arrays)} matched arrays must lie in one drawn row of its own in "
+        "its declared order, with a dummy gate of the same length and at least the same width within "
+        f"{_um(DUMMY_REACH)} um of each outer gate. The gates of each device of an array must be centred "
+        f"on the array's centre within {CENTROID_SLACK} nm.",
+
+        "Spacings, enclosures and connections are signoff's DRC and LVS and were not checked here.",
     ]
+    lines = [f"{gds.stem} ring and dummy check, written by nilwatt layout", ""]
+    for paragraph in paragraphs:
+        lines += textwrap.wrap(paragraph, REPORT_WIDTH) + [""]
     width = max((len(finding.item) for finding in findings), default=0)
     for finding in findings:
         lines.append(f"{'pass' if finding.passed else 'FLAG'}  {finding.item:<{width}}  {finding.text}")
@@ -363,29 +387,44 @@ def report_text(name, findings, bulk_driven, arrays):
     return "\n".join(lines) + "\n"
 
 
-def check_layouts(cells, folder):
-    """Check each drawn cell and write folder/CELL.layout.txt; returns the reports written.
+def _not_run(gds, reason):
+    return (f"{gds.stem} ring and dummy check, written by nilwatt layout\n\n"
+            f"The check was to run on the written GDS {gds.name} with {declaration_path(gds).name}.\n\n"
+            f"not run: {reason}\n\nverdict: NOT RUN\n")
 
-    cells maps cell names to their designs. Every report is written before
-    LayoutCheckError is raised for the cells that were flagged or could not
-    be checked.
+
+def check_layouts(folder, shown=None):
+    """Check every GDS of a folder with the declaration beside it and write folder/CELL.layout.txt.
+
+    Returns the reports written, and hands each to shown as it is written.
+    Every report is written before LayoutCheckError is raised for the cells
+    that were flagged or could not be checked.
     """
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+    found = sorted(path for path in folder.glob("*.gds") if not path.name.startswith("."))
+    if not found:
+        raise LayoutCheckError(f"ring and dummy check: no GDS in {folder.as_posix()} to check")
     written, failed = [], []
-    for name, design in cells.items():
-        path = folder / f"{name}.layout.txt"
+    for gds in found:
+        report = folder / f"{gds.stem}.layout.txt"
         try:
-            supply, bulk_driven, arrays = declaration(design)
-            findings = check_cell(design, supply, bulk_driven, arrays)
-            text = report_text(name, findings, bulk_driven, arrays)
+            declared = read_declaration(declaration_path(gds))
+            findings = check_cell(gds, declared)
+            text = report_text(gds, declared, findings)
             if not all(finding.passed for finding in findings):
-                failed.append(f"{name} is flagged, see {path.as_posix()}")
+                failed.append(f"{gds.stem} is flagged, see {report.as_posix()}")
         except LayoutCheckError as error:
-            text = f"{name} ring and dummy check, written by nilwatt layout\n\nnot run: {error}\n\nverdict: NOT RUN\n"
-            failed.append(f"{name} could not be checked ({error})")
-        path.write_text(text)
-        written.append(path)
+            text = _not_run(gds, error)
+            failed.append(f"{gds.stem} could not be checked ({error})")
+        except Exception as error:
+            # Report a crash in the check as a cell not checked, so that the
+            # reports of the other cells are still written.
+            text = _not_run(gds, f"the check failed with {type(error).__name__}: {error}")
+            failed.append(f"{gds.stem} could not be checked ({type(error).__name__}: {error})")
+        report.write_text(text)
+        written.append(report)
+        if shown:
+            shown(report)
     if failed:
         raise LayoutCheckError("ring and dummy check: " + ", ".join(failed))
     return written

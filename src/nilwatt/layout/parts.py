@@ -34,16 +34,63 @@ def part_names(name, parts):
     return [f"{name}_{index + 1}" for index in range(parts)]
 
 
-def centroid_rows(side_a, side_b):
-    """Parts of two matched devices in two rows, A B over B A, repeated along each row."""
-    if len(side_a) != len(side_b) or len(side_a) % 2:
-        raise LayoutError(f"a common centroid needs an even and equal number of parts on each side, "
-                          f"not {len(side_a)} and {len(side_b)}")
-    first, second = [], []
-    for index in range(0, len(side_a), 2):
-        first += [side_a[index], side_b[index]]
-        second += [side_b[index + 1], side_a[index + 1]]
-    return [first, second]
+def common_centroid(devices, rows=1):
+    """Rows of part names, bottom first, in which every device shares the array's centre.
+
+    devices is a list of (device, its part names), in the order their parts
+    take turns along a row. Each row holds an equal share of every device's
+    parts, and the second half of the rows is the first half turned through
+    half a circle, so each device's parts balance about the centre across
+    and up. One device may have an odd count of parts on a single row, and
+    its middle part then sits at the centre.
+    """
+    devices = [(name, list(parts)) for name, parts in devices]
+    if rows < 1 or (rows > 1 and rows % 2):
+        raise LayoutError(f"a common-centroid array takes one row or an even number of rows, not {rows}")
+    if len(devices) < 2:
+        raise LayoutError("a common-centroid array needs two devices or more")
+    odd = [name for name, parts in devices if len(parts) % (2 if rows == 1 else rows)]
+    if (rows > 1 and odd) or len(odd) > 1:
+        raise LayoutError(f"the parts of {', '.join(odd)} do not share out evenly over {rows} row(s) "
+                          f"about one centre")
+
+    # first half of the array by turns, then its point reflection
+    halves = max(rows, 2)
+    first = [_turns(devices, share, halves, False) for share in range(halves // 2)]
+    second = [_turns(devices, share, halves, True)[::-1] for share in range(halves // 2)]
+    if rows == 1:
+        middle = [parts[len(parts) // 2] for name, parts in devices if name in odd]
+        return [first[0] + middle + second[0]]
+    return first + second[::-1]
+
+
+def _turns(devices, share, halves, from_end):
+    """One row of the first or reflected half: each device's next part in turn."""
+    row = []
+    for turn in range(max(len(parts) for _, parts in devices)):
+        for _, parts in devices:
+            count = len(parts) // halves
+            if turn < count:
+                index = share * count + turn
+                row.append(parts[len(parts) - 1 - index] if from_end else parts[index])
+    return row
+
+
+def dummy_border(rows, dummy_of):
+    """The array's rows inside a border of dummy parts: one at each row end, and a row of them below and above.
+
+    dummy_of(index) names the index-th dummy part, which the caller then
+    draws with every terminal on a rail.
+    """
+    if not rows or any(not row for row in rows):
+        raise LayoutError("a dummy border needs an array with parts in every row")
+    width = max(len(row) for row in rows) + 2
+    names = iter(dummy_of(index) for index in range(2 * width + 2 * len(rows)))
+    bordered = [[next(names) for _ in range(width)]]
+    for row in rows:
+        bordered.append([next(names), *row, next(names)])
+    bordered.append([next(names) for _ in range(width)])
+    return bordered
 
 
 def drawn_parts(design, table, block, gate_side):
