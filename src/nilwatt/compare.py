@@ -4,7 +4,6 @@
 
 import csv
 import math
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,7 +13,7 @@ from nilwatt import NilwattError
 from nilwatt.budget import report_checks
 from nilwatt.design import load_design
 from nilwatt.equations import lossy, period, snr, synthetic
-from nilwatt.netlist.render import environment, render
+from nilwatt.netlist.render import environment, render, write_atomic
 from nilwatt.spice import Job, Pool
 
 BINDING = 1.5
@@ -364,10 +363,7 @@ def write_doc(comparisons, lines, path: Path = DOC):
                   f"     - {one.shown(one.predicted)}",
                   f"     - {one.shown(one.simulated)} ({one.source}{', ' + one.where if one.where else ''})",
                   f"     - {format(one.ratio, '.3g') if one.available else ''}", f"     - {state}"]
-    path = Path(path)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}")
-    temporary.write_text("\n".join(table) + "\n")
-    os.replace(temporary, path)
+    write_atomic({Path(path): "\n".join(table) + "\n"})
 
 
 def compare(root: Path = Path("."), only=(), signoff_run: Path = SIGNOFF_RUN, pending: Path = PENDING,

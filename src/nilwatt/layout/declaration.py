@@ -3,14 +3,13 @@
 # ============================================================================
 
 import json
-import os
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
 from laygo2.object.database import Design
 
+from ..netlist.render import write_atomic
 from .gds import design_shapes
 from .technology import LayoutError
 
@@ -220,17 +219,7 @@ def _text(values):
 def write_declaration(design, path, cell):
     """Write the declaration of a generated cell at path; the file appears whole or not at all."""
     text = _text(from_design(design, cell))
-    target = Path(path)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{target.name}.", suffix=".tmp", dir=target.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.replace(temporary, target)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
+    (target,) = write_atomic({Path(path): text})
     return target
 
 

@@ -3,7 +3,6 @@
 # ============================================================================
 
 import math
-import os
 import re
 from dataclasses import dataclass
 from itertools import combinations
@@ -13,6 +12,7 @@ import klayout.db as kdb
 import numpy as np
 from laygo2.object.database import Design
 
+from ..netlist.render import write_atomic
 from ..spice import NUMBER
 from .checks import DECLARATION
 from .gds import design_shapes
@@ -146,15 +146,7 @@ def wells_text(cell, found):
 def write_wells(design, path, supply=None):
     """Write the input wells of a drawn cell to path; the file appears whole or not at all."""
     text = wells_text(design.name if isinstance(design, Design) else "?", wells(design, supply))
-    target = Path(path)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    temporary = target.with_name(f".{target.name}.{os.getpid()}.tmp")
-    try:
-        temporary.write_text(text)
-        os.replace(temporary, target)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
+    (target,) = write_atomic({Path(path): text})
     return target
 
 
