@@ -13,7 +13,6 @@ from nilwatt.design import CELLS, load_cell, load_design
 from nilwatt.netlist.render import emit as emit_all
 
 DESIGN = "design/adsm.toml"
-CONFIG = "signoff/adsm.toml"
 SIGNOFF_RUN = "build/signoff/adsm"
 
 
