@@ -9,36 +9,37 @@ Hysteretic comparator adsm_comparator
 ---------
 
 The comparator follows the reference paper's section III-B. Its input pair
-M15A and M15B is bulk-driven: the inputs INP and INN are the n-wells of the
-pair, and the pair's sources sit on VDD with no tail device. Each input
-device has a boosting device of the same size, M16A beside M15A and M16B
-beside M15B, whose well is the opposite input and whose gate it shares. A
-servo holds the current of each boosting device at IB: its drain current
-flows into the sense diode M17, is mirrored by M19 into the pfet diode M20,
-and M21 copies it onto the gate node GA (or GB) against the fixed sink MKA
-(or MKB), a copy of IB from the IB input diode MIB. A rise of
-INN lowers M16A's current, the servo lowers GA to restore it, and M15A sees
-that change on its gate as well as its own input on its well, so the pair's
-transconductance doubles and the common mode of the inputs cancels.
+M15A and M15B is bulk-driven. The inputs INP and INN are the n-wells of the
+pair, and the pair's sources sit on VDD with no tail device. Each side has a
+boosting device, M16A beside M15A and M16B beside M15B, whose well is the
+opposite input and whose gate it shares. A servo holds the current of each
+boosting device at half of IB. Its drain current flows into the sense diode
+M17, M19 mirrors half of it into the pfet diode M20, and M21 copies that
+onto the gate node GA (or GB) against the sink MKA (or MKB), which copies a
+quarter of IB from the IB input diode MIB. A rise of INN lowers M16A's
+current, the servo lowers GA to restore it, and M15A sees that change on
+its gate as well as its own input on its well, so the pair's gain doubles
+and the common mode of the inputs cancels. M15 is five times M16, so each
+side of the pair carries two and a half times IB into the load.
 
-The pair's drain currents meet the negative-resistance load at DA and DB:
+The pair's drain currents meet the negative-resistance load at DA and DB,
 the diodes M22A and M22B and the cross-coupled M23A and M23B. The load holds
-its state until the current of the rising side exceeds the ratio of M23 to
-M22 (1.25) times that of the other, which sets the hysteresis. M18A and M18B
-mirror the load's diodes onto the output nodes OA and OB, which the pfets
-MUA and MUB pull up with a copy of the boosting devices' current, and two
-inverters drive OUTP and OUTN.
+its state until the current of the rising side exceeds that of the other by
+a ratio set by M23 against M22 (1.25 as drawn), which sets the hysteresis.
+M18A and M18B mirror the load's diodes onto the output nodes OA and OB.
+The pull-ups MUA and MUB are copies of M16A and M16B, each in a well on the
+same input as its M16 and with the same gate. The servo holds M16's current
+whatever the inputs do, so the pull-up current follows it too, and a large
+input step no longer starves a pull-up. Two inverters drive OUTP and OUTN.
 
 No current of the cell is set by a diode on a rail or a gate tied to a rail.
-The logic devices have L of 1 um. The layout draws each part of a
-bulk-driven device in its own n-well inside a closed p+ ring, and both
-input pairs in two-dimensional common centroid. The servo's nfets M17 and
-M19 share one two-row common-centroid array and its mirrors M20 and M21
-another, and MKA and MKB sit in one row about MIB at its centre. The load
-M22 and M23 and the output stage M18 and MU are mirrored about the cell's
-centre line, because a common centroid of the load costs more delay at
-ss_cold_low than the row allows (section 5). Every part of these devices
-ends in a dummy finger at each side.
+The logic devices have L of 1 um. Every part of a bulk-driven device,
+M15, M16 and MU, is drawn in its own n-well inside a closed p+ ring. Each
+matched group is an array of its own about one centre. The input pair takes
+six rows, the load four and the servo's nfets and pfet mirrors two each,
+and MKA and MKB sit in one row about MIB. M16, M18 and MU are two-part
+arrays. Every part of every array ends in a dummy finger at each side, and
+``nilwatt layout`` checks rings, dummies and centres on the written GDS.
 
 2. Interface
 ------------
@@ -47,23 +48,24 @@ The cell's ports are VDD, VSS, INP, INN, IB, OUTP and OUTN. IB takes the bias
 current into an nfet diode. OUTP is high once INP has risen above INN by H
 and low once it has fallen below INN by H, and OUTN is its complement.
 
-The comparator expects its inputs, the integrator outputs, at VDD less
-0.1 V. The sources of the bulk-driven devices then sit 0.1 V forward of their
-wells at every corner, which keeps the well current far below 1 % of IB at
-ff_hot_high and still gives the pair enough drive at ss_cold_low. The
-integrator's common-mode feedback is to hold its outputs there.
+The comparator accepts inputs, the integrator outputs, between 0.05 and
+0.15 V below VDD, and the integrator's common-mode feedback is to hold its
+outputs inside that window. The design point puts them 0.1 V below VDD.
+The sources of the bulk-driven devices then sit at most 0.15 V forward of
+their wells, and H and the well currents hold their rows at both ends of
+the window (section 4).
 
 3. Sizes
 --------
 
-The sizes below are the design point of ``design/adsm.toml``. The sweep
-``design/comparator_sweep.py`` (table ``design/comparator_sweep.csv``) chose
-them on the schematic at the nine corners, with a lumped wiring budget of
-30 fF on DA and DB, 60 fF on GA and GB, 30 fF on NA and NB, and 6 fF on OA,
-OB, OUTP and OUTN. The matched placement then split the servo devices into
-two parts of half the fingers each, which keeps their sizes, and narrowed
-the inverters to 0.42 um, which takes their gate capacitance off OA and OB.
-Every device is drawn as fingers of the width and length given.
+The sizes below are the design point of ``design/adsm.toml``. ``nilwatt
+size`` sizes the load M22 and M23 from its targets of H and of its spread
+(Sizing, section 2). The other sizes are set by hand. The pair's width
+trades its drive at ss_cold_low against its current at the ff hot corners,
+where the servo rails. The servo mirrors M20 and M21 have four times the
+area of the first design, which halves the comparator's offset, and MK
+takes MIB's finger. Every device is drawn as fingers of the width and
+length given.
 
 .. list-table::
    :header-rows: 1
@@ -75,51 +77,56 @@ Every device is drawn as fingers of the width and length given.
    * - MIB
      - IB input diode
      - 1 x 4
-     - 4
+     - 8
    * - M15A, M15B
      - bulk-driven input pair
-     - 1 x 6
-     - 2 parts of 6
+     - 1 x 3
+     - 6 parts of 5
    * - M16A, M16B
      - boosting devices
-     - 1 x 6
-     - 2 parts of 6
+     - 1 x 3
+     - 2 parts of 3
    * - M17A, M17B
      - servo sense diodes
      - 1 x 1
-     - 2 parts of 4
+     - 2 parts of 8
    * - M19A, M19B
      - servo mirrors
      - 1 x 1
      - 2 parts of 4
    * - M20A, M20B and M21A, M21B
      - servo pfet mirrors
-     - 1 x 8
-     - 2 parts of 2
+     - 1 x 4
+     - 2 parts of 4
    * - MKA, MKB
      - servo sinks
      - 1 x 4
-     - 2 parts of 2
+     - 2 parts of 1
    * - M22A, M22B
      - load diodes
-     - 1 x 0.5
-     - 8
+     - 1 x 1
+     - 4 parts of 8
    * - M23A, M23B
      - cross-coupled load
-     - 1 x 0.5
-     - 10
+     - 1 x 1
+     - 4 parts of 10
    * - M18A, M18B
      - output pull-downs
-     - 1 x 0.5
-     - 3
+     - 1 x 1
+     - 2 parts of 8
    * - MUA, MUB
-     - output pull-ups
-     - 1 x 6
-     - 3
+     - output pull-ups, copies of M16
+     - 1 x 3
+     - 2 parts of 3
    * - inverters
      - nfet and pfet
      - 0.42 x 1
      - 1 each
+
+The layout is 14320 um2, as ``nilwatt layout`` draws it and signoff
+measures it. Each input's well is the wells of ten parts, six of M15 on its side and
+two each of M16 and MU on the other, with the area and perimeter that
+``design/cells/adsm_comparator.wells.spice`` records.
 
 4. Performance
 --------------
@@ -127,9 +134,11 @@ Every device is drawn as fingers of the width and length given.
 The figures below were measured by ``signoff run signoff/adsm.toml``, as
 ``make test`` runs it, on the netlist that signoff extracts from the layout,
 at the nine corners of the specification. H is half the width of the
-hysteresis loop, tau10 the delay of the worse edge at an overdrive of 10 mV
-past a trip point, and the currents are means over the bench's triangle, IB
-left out. Every comparator row holds at every corner.
+hysteresis loop and tau10 the delay of the worse edge at an overdrive of
+10 mV past a trip point. The ramp delay is that of the worse edge for an
+input ramping at 2 IB/C1 through a trip point, and a + tau adds H C1/(2 IB)
+to it, with the design point's IB and C1. The current is the mean over the
+bench's triangle, IB left out.
 
 .. list-table::
    :header-rows: 1
@@ -138,111 +147,142 @@ left out. Every comparator row holds at every corner.
      - H (mV)
      - tau10 (us)
      - tau300 (us)
-     - Supply (nA)
-     - INP (pA)
-     - INN (pA)
+     - Ramp delay (us)
+     - a + tau (us)
+     - Current (nA)
    * - tt
-     - 10.90
-     - 36.3
-     - 30.7
-     - 42.3
-     - 1.41
-     - 1.41
+     - 8.68
+     - 61.9
+     - 7.4
+     - 68.6
+     - 112.0
+     - 37.6
    * - ss_cold_low
-     - 13.91
-     - 97.9
-     - 22.3
-     - 12.9
-     - -1.20
-     - -1.20
+     - 6.67
+     - 92.3
+     - 12.8
+     - 85.5
+     - 118.9
+     - 32.5
    * - ss_cold_high
-     - 11.50
-     - 41.8
-     - 38.3
-     - 42.9
-     - 3.51
-     - 3.51
+     - 8.93
+     - 67.9
+     - 8.5
+     - 68.9
+     - 113.5
+     - 39.3
    * - ss_hot_low
-     - 9.55
-     - 33.6
-     - 24.2
-     - 42.4
-     - 1.54
-     - 1.54
+     - 7.67
+     - 58.5
+     - 7.2
+     - 66.8
+     - 105.1
+     - 36.9
    * - ss_hot_high
-     - 9.72
-     - 36.7
-     - 34.2
-     - 41.9
-     - 6.64
-     - 6.64
+     - 7.98
+     - 61.1
+     - 8.2
+     - 69.3
+     - 109.1
+     - 36.0
    * - ff_cold_low
-     - 10.00
-     - 36.1
-     - 25.9
-     - 43.8
-     - -0.50
-     - -0.50
+     - 7.63
+     - 61.1
+     - 7.1
+     - 65.1
+     - 103.3
+     - 38.8
    * - ff_cold_high
-     - 11.37
-     - 39.6
-     - 42.5
-     - 42.3
-     - 4.57
-     - 4.57
+     - 9.03
+     - 64.1
+     - 8.1
+     - 68.5
+     - 113.6
+     - 37.4
    * - ff_hot_low
-     - 9.10
-     - 24.8
-     - 9.0
-     - 60.5
-     - 2.30
-     - 2.30
+     - 12.60
+     - 25.1
+     - 2.8
+     - 43.2
+     - 106.2
+     - 91.0
    * - ff_hot_high
-     - 9.42
-     - 26.7
-     - 11.5
-     - 62.3
-     - 7.34
-     - 7.34
+     - 13.43
+     - 25.1
+     - 3.5
+     - 43.2
+     - 110.3
+     - 95.0
 
-The delay at ss_cold_low lies 2.1 us inside its 100 us row, and it is the
-cell's narrowest margin. Wiring on the load node DA and the output node OA
-sets most of it: a lumped 40 fF on DA adds about 30 us there on the
-schematic, and 40 fF on OA about 23 us. The well currents include the kit's
-n-well diode on each input and the 0.35 to 0.5 pA that ngspice's minimum
-conductance puts across it. The cell is 10270 um2.
+Every nominal row holds at every corner. The delay at 300 mV of overdrive
+is shorter than the one at 10 mV at every corner, because the pull-ups now
+follow M16 and no longer starve on a large step. The well currents of the
+inputs lie between -0.22 and 9.2 pA at the design point's common mode.
 
-The same run draws twenty fixed-seed mismatch samples at tt, printed by the
-stretch row ``comparator_hysteresis_mismatch``. Their H has a mean of
-9.9 mV and a standard deviation of 4.4 mV, from 2.4 to 19.7 mV, with 3 of
-the 20 outside the 5 to 15 mV of the corner row. The centre of the loop, the
-comparator's offset, has a standard deviation of 13.5 mV.
+The same run drives the short bench with the inputs at each end of the
+common-mode window. H then runs from 5.21 mV, at ss_cold_low with the
+inputs 0.15 V below VDD, to 14.40 mV, at ff_hot_high with the inputs
+0.15 V below VDD. The well currents run from -40.96 pA, at ss_hot_low with
+the inputs 0.15 V below VDD, to 23.77 pA, at ff_hot_high with the inputs
+0.05 V below VDD.
+
+The run also draws twenty fixed-seed mismatch samples at each of tt,
+ss_cold_low and ff_hot_high on the short bench. The table below gives H
+over them and the standard deviation of the offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - H, least (mV)
+     - H, greatest (mV)
+     - Samples outside 5 to 15 mV
+     - Offset sigma (mV)
+   * - tt
+     - 4.48
+     - 12.32
+     - 1
+     - 9.28
+   * - ss_cold_low
+     - 1.36
+     - 11.85
+     - 3
+     - 7.38
+   * - ff_hot_high
+     - 7.15
+     - 19.00
+     - 5
+     - 5.56
 
 5. Known limits
 ---------------
 
-At ss_cold_low the gate servos cannot hold IB: the pfets need more than
-0.4 V of drive there, so GA and GB sit at ground, MKA and MKB leave
-saturation, and M15 and M16 carry what full drive gives, about 1.5 nA each.
-The comparator still meets its rows there, but the window check of the
-architecture's section 7.5 would flag these devices, and it stands open in
-``signoff/pending``.
+The bias does not follow IB at both ends of the corners. At ss_cold_low
+the servo gates sit 18 mV above ground, MKA and MKB leave saturation and
+the boost is lost, and at ff_hot_low and ff_hot_high they sit 11 mV below
+VDD, M21 is in triode and the pair carries about twice its current at tt.
+That is why H is least at ss_cold_low and greatest at the ff hot corners,
+and why the current there is 95 nA. The cause is the kit's pfet rather
+than the sizes. The device tables give pfet_01v8_lvt a current density at
+ss, -20 C and a VSG of 0.3 V that it exceeds more than a hundredfold at
+ff, 85 C and a VSG of 0.12 V, so no pair whose gate a servo drives between
+4 UT from ground and 4 UT from VDD carries one current at both corners. A
+pfet header on the pair's sources shares the same spread and cannot
+throttle the pair at ff_hot_high while it passes the pair at ss_cold_low,
+and the input common mode moves the pair by the body effect alone, within
+its 0.1 V window. ``nilwatt size`` prints the devices out of their window,
+and the row ``nilwatt:sizing:corner_windows`` keeps the item open.
 
-The crossing corners run through signoff with the crossing configuration,
-``make crossings``, on the extracted netlist (*Crossing corners of bench
-comparator*). Four of the six miss a row. H is 17.2 mV and the 10 mV delay
-240 us at sf_cold_low, H is 3.48 mV at sf_hot_high and 21.6 mV at
-fs_hot_high, and at fs_cold_low the loop keeps only 0.12 mV of hysteresis.
-They stand open in ``signoff/pending`` until the comparator is mended for
-them.
+The hysteresis does not hold its window on mismatch at the two ends of the
+bias range. The load's Vth mismatch moves H by its own size there, where
+the boost is lost. The binding mismatch row stands in ``signoff/pending``
+with the figures of section 4.
 
-The spread of H under mismatch is far wider than the corner row allows, and
-no binding row holds the comparator over mismatch yet. Halving it would take
-load devices about four times larger, whose capacitance on DA and DB the
-delay at ss_cold_low cannot afford at the present currents; it stands open
-in ``signoff/pending``.
+The comparator's offset reaches the modulator's input divided by the
+integrator's DC gain. With a quarter of the 2.5 mV offset target as its
+share (``nilwatt.equations.offset``), the offset sigma of section 4 asks
+for an integrator DC gain of at least 15, from the 9.28 mV at tt, which the
+integrator's pending row carries.
 
-The delay does not always fall with the overdrive: at ff_cold_high,
-ss_cold_high and ss_hot_high the 300 mV step is as slow as the 10 mV one or
-slower. So large a step moves the wells of the pair by 150 mV each way; its
-cause inside the cell has not been traced.
+At the six crossing corners the run of ``make crossings`` gives the figures
+of the crossing table, and each miss stands in ``signoff/pending``.

@@ -13,8 +13,8 @@ that answers it and to the test or run that shows it. A finding whose part
 of the design is not built yet names the part of the work that will cover
 it, and stands in ``signoff/pending`` under a ``nilwatt:`` row until then.
 The cases of the second review of the plan follow in section 4, the
-repairs of the first landing in section 5, and those of its layout in
-section 6.
+repairs of the first landing in section 5, those of its layout in
+section 6, and the review of the redesigned comparator in section 7.
 
 2. Findings covered by the work so far
 --------------------------------------
@@ -291,14 +291,18 @@ below names the repair of each and the test or run that shows it.
        The servo's nfets M17 and M19 share a two-row array, its mirrors M20
        and M21 another, and MKA and MKB sit in one row with MIB at its
        centre. Every part of these arrays, of the input arrays and of the
-       load and output stage ends in a dummy finger at each side. The load
-       M22 and M23 and the output stage M18 and MU stay mirrored about the
-       centre line, which the pending row of the layout explains.
+       load and output stage ends in a dummy finger at each side. The
+       redesigned comparator draws the load M22 and M23 in a four-row
+       common-centroid array, and M18 and MU in one-row arrays of their
+       own, so no matched pair is mirrored any more.
      - ``test_common_centroid_puts_every_device_on_the_centre``,
        ``test_common_centroid_refuses`` and
        ``test_dummy_border_around_an_array``, and the layout report of
-       ``nilwatt layout``, which finds the five arrays in order and balanced
-       with end dummies 0.8 um from their outer gates.
+       ``nilwatt layout``, which now finds the eight arrays in order and
+       balanced with end dummies 0.8 um from their outer gates, and
+       ``test_every_matched_array_declared_as_placed``. The extracted
+       comparator meets its 10 mV delay row at every corner with the load
+       in common centroid (section 7).
    * - 2
      - The ring-and-dummy check read the generator's database and refused a
        GDS.
@@ -323,3 +327,72 @@ below names the repair of each and the test or run that shows it.
        ``test_bench_diodes_leak_the_hand_value`` (9.2 pA at 746 um2,
        446 um, 85 C and 0.5 V reverse), the rebuilt check of the signoff
        run, and the well rows of the comparator at every corner.
+
+7. Review of the redesigned comparator
+--------------------------------------
+
+The redesigned comparator was read by one reviewer who had no part in it
+and was given only the locked specification, the comparator's rows and the
+cell's device table, sizes and netlist. The reviewer ran ngspice decks of
+their own on the schematic, at the sizes before the last change of the
+servo mirrors and MK, and drew mismatch from the kit's mismatch sections.
+The table below gives each finding and what the design now does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 56
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Answer
+   * - 1
+     - The gate servo rails at ss_cold_low, with GA 16.5 mV above ground,
+       and at both ff hot corners, with GA 11 mV below VDD, so the bias
+       stops following IB there and the boost is lost.
+     - high
+     - Confirmed, and it is a range limit of the kit rather than a sizing
+       slip. ``nilwatt size`` prints the same misses, and they stand in the
+       row ``nilwatt:sizing:corner_windows``. The comparator's section 5
+       gives the numbers.
+   * - 2
+     - H leaves 5 to 15 mV on mismatch samples at ss_cold_low and
+       ff_hot_high.
+     - high
+     - Confirmed on the extracted netlist. The binding mismatch row stands
+       in ``signoff/pending`` with its figures.
+   * - 3
+     - M16 has 75 mV across it at ss_cold_low, and M15 91 mV.
+     - medium
+     - M17 was widened to eight fingers a part, which lowers NA. The window
+       table of ``nilwatt size`` holds M15 and M16 inside 4 UT there.
+   * - 4
+     - The input well current nears 50 pA with the inputs 0.15 V below VDD
+       at hot corners.
+     - medium
+     - The extracted common-mode rows give at most 41 pA there, within
+       the 50 pA row.
+   * - 5
+     - The comparator's offset was 14.4 mV sigma at tt.
+     - medium
+     - The servo mirrors M20 and M21 are four times their former area,
+       which halved the offset. What remains is the term of the offset
+       budget, and the integrator's pending row carries the DC gain it
+       needs.
+   * - 6
+     - A seed set in a .spiceinit did not repeat the mismatch samples of
+       the reviewer's decks.
+     - medium
+     - The project's samples are drawn by signoff, which sets the seeds of
+       its own runs. The reviewer's decks were not the project's.
+   * - 7
+     - MK was drawn at L 8 um beside an MIB of L 4 um, so it was no copy
+       of it.
+     - low
+     - MK now takes MIB's 1 by 4 um finger, and MIB has eight of them.
+   * - 8
+     - Three of twenty samples passed 55 nA at tt.
+     - low
+     - MK's copy of IB is now a quarter of it as drawn, and the tt current
+       fell to about 38 nA. The current rows judge the nominal cell only.
+

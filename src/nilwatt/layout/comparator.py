@@ -18,44 +18,43 @@ GATE_SIDE = "source"
 # rows, and the count of rows. MIB sits at the centre of its two copies MKA
 # and MKB. The servo's nfets share one array and its pfet mirrors another,
 # in two rows each, which keeps the cell narrow and the servo nodes short.
+# The load, the output pull-downs and the pull-up replicas MU are arrays of
+# their own, so that every A/B pair shares one centre.
 ARRAYS = {
-    "M15":    (("M15A", "M15B"), 2),
-    "M16":    (("M16A", "M16B"), 2),
+    "M15":    (("M15A", "M15B"), 6),
+    "load":   (("M22A", "M22B", "M23A", "M23B"), 4),
+    "M18":    (("M18A", "M18B"), 1),
+    "MU":     (("MUA", "MUB"), 1),
     "MK":     (("MKA", "MKB", "MIB"), 1),
     "servo":  (("M17A", "M17B", "M19A", "M19B"), 2),
     "mirror": (("M21A", "M21B", "M20A", "M20B"), 2),
+    "M16":    (("M16A", "M16B"), 2),
 }
 
-# The load and the output stage stay mirrored about the centre line, side A
-# on the left, each device with a dummy finger at either end. A common
-# centroid of the load spreads DA and DB over the whole row: drawn so, it
-# gave a 10 mV delay of 108 us at ss_cold_low on the extracted netlist,
-# against 98 us for this mirrored load, past the 100 us row. The inverters
-# are logic and stay unmatched.
-MIRRORED = ("M22A", "M22B", "M23A", "M23B", "M18A", "M18B", "MUA", "MUB")
-
 # Rows from the bottom. (array, k) stands for row k of an array. Each row
-# meets the cell's centre line at AXIS, or at its middle. The load sits next
-# to the input array, where the drains of both input arrays meet, with the
-# output pull-ups and the inverters above it, and the servo beyond them.
+# meets the cell's centre line at its middle. The load sits next to the
+# input array, where the drains of both input arrays meet, with the output
+# pull-downs and the inverters' nfets above it, and the pull-ups and the
+# inverters' pfets above those. The inverters are logic and stay
+# unmatched, one at each end of its row.
 ROWS = [
-    [("M15", 0)],
-    [("M15", 1)],
-    ["MNA", "M18A", "M22A", "M23A", AXIS, "M23B", "M22B", "M18B", "MNB"],
-    ["MPA", "MUA", AXIS, "MUB", "MPB"],
-    [("MK", 0)],
     [("servo", 0)],
     [("servo", 1)],
-    [("mirror", 0)],
-    [("mirror", 1)],
     [("M16", 0)],
     [("M16", 1)],
+    *([("M15", row)] for row in range(6)),
+    *([("load", row)] for row in range(4)),
+    ["MNA", ("M18", 0), "MNB"],
+    ["MPA", ("MU", 0), "MPB"],
+    [("MK", 0)],
+    [("mirror", 0)],
+    [("mirror", 1)],
 ]
 
-# The load row and the pull-up row hang upside down, so that the load row's
-# drain straps face the drains of the input array across one channel and
-# the output nodes meet between the two rows.
-FLIPPED = [2, 3]
+# The load rows and the output rows hang upside down, so that the first
+# load row's drain straps face the drains of the input array across one
+# channel and the output nodes meet between the two output rows.
+FLIPPED = [10, 11, 12, 13, 14, 15]
 
 # Nets that never run on neighbouring tracks or columns
 APART = [("DA", "DB"), ("DA", "GB"), ("DB", "GA"), ("DA", "GA"), ("DB", "GB")]
@@ -84,11 +83,10 @@ def plan(design, table):
         rows.append(placed)
     devices = [device for devices in parts.values() for device in devices]
 
-    # every part of a matched array or a mirrored pair ends in a dummy finger on each side
+    # every part of a matched array ends in a dummy finger on each side
     matched = {name for array in arrays.values() for row in array for name in row}
-    mirrored = {name for device in MIRRORED for name in names[device]}
     for device in devices:
-        if device["name"] in matched | mirrored:
+        if device["name"] in matched:
             device["dummies"] = 1
 
     declared = {
