@@ -20,17 +20,22 @@ VDD      = 0.45
 
 # The synthetic run puts the trip points at 9 and -7 mV. Its step delays are
 # worst after the step up at 10 and 100 mV and after the step down at 30 and
-# 300 mV, with OUTN the later output in all but the 30 mV file.
+# 300 mV, with OUTN the later output in all but the 30 mV file. Its loop
+# ramps pass their trip points at 300 us, and the ramp down is the worse, by
+# OUTP 61 us after the pass. H of 8 mV at 2 IB/C1 of 0.2 mV/us takes
+# 8 mV x 50 pF / (2 x 5 nA) = 40 us, so the quarter period is 101 us.
 KNOWN = {
-    "h_mv":          8.0,
-    "vos_mv":        1.0,
-    "tau10_us":      55.0,
-    "tau30_us":      48.0,
-    "tau100_us":     22.0,
-    "tau300_us":     15.0,
-    "i_supply_na":   30 + 10 / 96,
-    "i_well_inp_pa": 12 - 20 * 5 / 96,
-    "i_well_inn_pa": -7.0,
+    "h_mv":              8.0,
+    "vos_mv":            1.0,
+    "tau10_us":          55.0,
+    "tau30_us":          48.0,
+    "tau100_us":         22.0,
+    "tau300_us":         15.0,
+    "tau_ramp_us":       61.0,
+    "quarter_period_us": 101.0,
+    "i_supply_na":       30 + 10 / 96,
+    "i_well_inp_pa":     12 - 20 * 5 / 96,
+    "i_well_inn_pa":     -7.0,
 }
 
 
@@ -96,6 +101,56 @@ def test_worse_step_in_either_order(run):
 
     change(run / "step10.txt", later_fall)
     assert dict(figures(run))["tau10_us"] == pytest.approx(672.5 - 600.05)
+
+
+# ----------------------------------------------------------------------------
+# Loop ramps
+# ----------------------------------------------------------------------------
+# Rewriting one ramp file with other delays moves the worse edge. The ramp
+# up stays at 52 us by OUTN unless it is rewritten, and the quarter period
+# stays 40 us above the worse delay.
+
+@pytest.mark.parametrize("name, delays, worse", [
+    pytest.param("rise", (40e-6, 75e-6), 75.0, id="up-by-outn"),
+    pytest.param("rise", (80e-6, 52e-6), 80.0, id="up-by-outp"),
+    pytest.param("fall", (30e-6, 45e-6), 52.0, id="down-faster"),
+    pytest.param("fall", (30e-6, 58e-6), 58.0, id="down-by-outn"),
+])
+def test_worse_ramp_edge(run, name, delays, worse):
+    synthetic.ramp(run, name, delays)
+    values = dict(figures(run))
+    assert values["tau_ramp_us"] == pytest.approx(worse)
+    assert values["quarter_period_us"] == pytest.approx(40 + worse)
+
+
+def test_quarter_period_by_hand(run):
+    # IB of 4 nA and C1 of 40 pF keep the ramp at 0.2 mV/us, and H of 8 mV
+    # still takes 8 mV x 40 pF / (2 x 4 nA) = 40 us.
+    synthetic.loop(run, ib_na=4, c1_pf=40)
+    synthetic.ramp(run, "rise", (40e-6, 90e-6))
+    assert dict(figures(run))["quarter_period_us"] == pytest.approx(40 + 90)
+
+
+@pytest.mark.parametrize("lead, passes", [(21.5e-3, True), (18.5e-3, True), (22.5e-3, False), (17.5e-3, False)])
+def test_ramp_lead_tolerance(run, capsys, lead, passes):
+    synthetic.ramp(run, "fall", lead=lead)
+    if passes:
+        assert dict(figures(run))["tau_ramp_us"] == pytest.approx(61.0)
+    else:
+        assert main([str(run)]) == 1
+        line = one_error_line(capsys)
+        assert f"ramp_fall.txt: the ramp starts {lead * 1e3:.4g} mV before its trip point, not 20 mV within 10%" in line
+
+
+@pytest.mark.parametrize("ib_na, passes", [(5.04, True), (4.96, True), (5.06, False), (4.94, False)])
+def test_ramp_slope_against_the_loop_file(run, capsys, ib_na, passes):
+    synthetic.loop(run, ib_na=ib_na)
+    if passes:
+        assert dict(figures(run))["tau_ramp_us"] == pytest.approx(61.0)
+    else:
+        assert main([str(run)]) == 1
+        line = one_error_line(capsys)
+        assert "ramp_rise.txt: v(vid) ramps at 0.2 mV/us, not at 2 IB/C1" in line and "within 1%" in line
 
 
 # ----------------------------------------------------------------------------
@@ -197,6 +252,17 @@ WAVE_FAULTS = [
     pytest.param("step300.txt", set_column("v(vid)", -307e-3, 400e-6, 450e-6),
                  "v\\(vid\\) should step up once and back down once, but it crosses its mid-level 4 times",
                  id="extra-step"),
+    pytest.param("ramp_rise.txt", set_column("v(outp)", 0.0),
+                 r"ramp_rise.txt: v\(outp\) should rise once after v\(vid\) passes its trip point, but it never",
+                 id="ramp-up-never-switches"),
+    pytest.param("ramp_fall.txt", set_column("v(outn)", 0.0),
+                 r"ramp_fall.txt: v\(outn\) should rise once after v\(vid\) passes its trip point, but it never",
+                 id="ramp-down-never-switches"),
+    pytest.param("ramp_fall.txt", lambda columns: np.maximum(columns["v(vid)"], -5e-3, out=columns["v(vid)"]),
+                 r"ramp_fall.txt: v\(vid\) should pass down through its trip point -7 mV once, but it never does",
+                 id="ramp-short-of-trip"),
+    pytest.param("ramp_rise.txt", set_column("v(outn)", 0.0, 250e-6, 260e-6),
+                 r"ramp_rise.txt: v\(outn\) switches before v\(vid\) reaches its trip point", id="ramp-early-switch"),
 ]
 
 
@@ -216,11 +282,25 @@ def test_unusable_waveform_fails(run, capsys, name, edit, message):
     assert re.search(message, line), line
 
 
-@pytest.mark.parametrize("name", ["tri.txt", "step300.txt"])
+@pytest.mark.parametrize("name", ["tri.txt", "step300.txt", "ramp_rise.txt", "ramp_fall.txt", "loop.txt"])
 def test_missing_file_fails(run, capsys, name):
     (run / name).unlink()
     assert main([str(run)]) == 1
     assert one_error_line(capsys).endswith(f"{name} is missing")
+
+
+@pytest.mark.parametrize("text, message", [
+    pytest.param("ib_na = 5\n", "loop.txt lacks c1_pf", id="no-c1"),
+    pytest.param("", "loop.txt lacks ib_na and c1_pf", id="empty"),
+    pytest.param("ib_na = 5\nc1_pf = 0\n", "loop.txt:2: c1_pf = '0' is not a positive number", id="zero"),
+    pytest.param("ib_na = 5n\nc1_pf = 50\n", "loop.txt:1: ib_na = '5n' is not a positive number", id="suffix"),
+    pytest.param("ib_na = 5\nc1_pf = 50\nib_na = 6\n", "loop.txt:3: ib_na is given twice", id="twice"),
+    pytest.param("ib = 5\nc1_pf = 50\n", "loop.txt:1: 'ib = 5' is not ib_na = N or c1_pf = N", id="unknown"),
+])
+def test_unreadable_loop_file_fails(run, capsys, text, message):
+    (run / "loop.txt").write_text(text)
+    assert main([str(run)]) == 1
+    assert one_error_line(capsys).endswith(message)
 
 
 def test_missing_folder_fails(tmp_path, capsys):
@@ -253,7 +333,7 @@ def test_real_run_agrees_with_the_decks_own_trip_points():
     assert done.returncode == 0, done.stdout + done.stderr
     line = next(line for line in done.stdout.split("\n") if line.startswith("comparator tt: "))
     values = {name: float(value) for name, value in re.findall(r"(\w+)=([-+\d.e]+)", line)}
-    assert list(values)[2:] == list(KNOWN)
+    assert list(values)[-len(KNOWN):] == list(KNOWN)
 
     # The deck measures its own trip points, and the post must agree with them.
     assert values["h_mv"] == pytest.approx((values["trip_rise"] - values["trip_fall"]) * 500, abs=0.05)

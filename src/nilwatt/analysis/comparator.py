@@ -14,11 +14,19 @@ from nilwatt import NilwattError
 
 COLUMNS    = ("time", "v(vid)", "v(outp)", "v(outn)", "v(vdd)", "i(vdd)", "i(vwp)", "i(vwn)")
 OVERDRIVES = (10, 30, 100, 300)
+LOOP       = ("ib_na", "c1_pf")
 
 # Each step level must lie past its trip point by the file's overdrive, within
 # this fraction of it. The deck places the levels from its own measures of the
 # same triangle, so they differ from ours by far less.
 TOLERANCE  = 0.10
+
+# Each loop ramp must start RAMP_LEAD before its trip point, within TOLERANCE
+# of it, and run at 2 IB/C1 of the loop file within SLOPE_TOLERANCE. The deck
+# writes the ramp's slope from the same IB and C1, so only a deck and a loop
+# file of different design points differ by more.
+RAMP_LEAD       = 20e-3
+SLOPE_TOLERANCE = 0.01
 
 # The triangle's timing is read from its own v(vid), so that it stands in
 # the deck alone. Its hold ends at the last sample within this fraction of
@@ -113,6 +121,39 @@ def triangle_times(wave, source) -> tuple:
     return float(time[max(int(moved[0]) - 1, 0)]), float(time[peak])
 
 
+def read_loop(path) -> tuple:
+    """(IB in A, C1 in F) from the loop file, lines of 'ib_na = N' and 'c1_pf = N'."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise ComparatorError(f"{path} is missing") from None
+    except OSError as error:
+        raise ComparatorError(f"cannot read {path}: {error.strerror}") from None
+
+    values = {}
+    for number, line in enumerate(text.split("\n"), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, equals, field = (part.strip() for part in line.partition("="))
+        if not equals or name not in LOOP:
+            raise ComparatorError(f"{path}:{number}: '{line.strip()[:40]}' is not ib_na = N or c1_pf = N")
+        if name in values:
+            raise ComparatorError(f"{path}:{number}: {name} is given twice")
+        try:
+            value = float(field)
+        except ValueError:
+            value = math.nan
+        if not (math.isfinite(value) and value > 0):
+            raise ComparatorError(f"{path}:{number}: {name} = '{field[:20]}' is not a positive number")
+        values[name] = value
+
+    missing = [name for name in LOOP if name not in values]
+    if missing:
+        raise ComparatorError(f"{path} lacks {' and '.join(missing)}")
+    return values["ib_na"] * 1e-9, values["c1_pf"] * 1e-12
+
+
 # ----------------------------------------------------------------------------
 # Crossings
 # ----------------------------------------------------------------------------
@@ -196,6 +237,50 @@ def step_delay(wave, upper: float, lower: float, overdrive: float, source) -> fl
     return max(delays)
 
 
+def ramp_delay(wave, trip: float, sense: int, slope: float, source) -> float:
+    """Delay in s from v(vid) passing trip to the later output edge, on a ramp up (+1) or down (-1)."""
+    time, vid = wave["time"], wave["v(vid)"]
+    direction = "up" if sense > 0 else "down"
+
+    # pass through the trip point
+    passes = crossings(vid - trip)
+    if not passes:
+        problem = "it never does"
+    elif len(passes) > 1:
+        problem = f"it crosses it {len(passes)} times"
+    elif passes[0].sense != sense:
+        problem = f"it passes {'down' if sense > 0 else 'up'} instead"
+    else:
+        problem = ""
+    if problem:
+        raise ComparatorError(f"{source}: v(vid) should pass {direction} through its trip point "
+                              f"{trip * 1e3:.4g} mV once, but {problem}")
+    crossing = passes[0]
+    instant = crossing.of(time)
+
+    # start and slope of the ramp
+    first = crossing.index
+    while first > 0 and (vid[first] - vid[first - 1]) * sense > 0:
+        first -= 1
+    lead = (trip - vid[first]) * sense
+    if abs(lead - RAMP_LEAD) > TOLERANCE * RAMP_LEAD:
+        raise ComparatorError(f"{source}: the ramp starts {lead * 1e3:.4g} mV before its trip point, "
+                              f"not {RAMP_LEAD * 1e3:g} mV within {TOLERANCE:.0%}")
+    ramped = (vid[crossing.index + 1] - vid[first]) / (time[crossing.index + 1] - time[first]) * sense
+    if abs(ramped - slope) > SLOPE_TOLERANCE * slope:
+        raise ComparatorError(f"{source}: v(vid) ramps at {ramped * 1e-3:.4g} mV/us, not at 2 IB/C1 = "
+                              f"{slope * 1e-3:.4g} mV/us within {SLOPE_TOLERANCE:.0%}")
+
+    # Both outputs hold until the pass, then each switches once.
+    for column in ("v(outp)", "v(outn)"):
+        if any(switch.of(time) < instant for switch in crossings(wave[column] - wave["v(vdd)"] / 2)):
+            raise ComparatorError(f"{source}: {column} switches before v(vid) reaches its trip point")
+    where = "after v(vid) passes its trip point"
+    positive = edge(wave, "v(outp)", sense, instant, math.inf, where, source)
+    negative = edge(wave, "v(outn)", -sense, instant, math.inf, where, source)
+    return max(positive.of(time), negative.of(time)) - instant
+
+
 def figures(folder) -> list:
     """(name, value) of every figure of one bench run folder, in the order printed."""
     folder = Path(folder)
@@ -214,6 +299,15 @@ def figures(folder) -> list:
         source = folder / f"step{overdrive}.txt"
         wave = read_waveform(source)
         found.append((f"tau{overdrive}_us", step_delay(wave, upper, lower, overdrive * 1e-3, source) * 1e6))
+
+    # loop ramps and the quarter period a + tau of eq. 7
+    ib, c1 = read_loop(folder / "loop.txt")
+    delays = []
+    for name, trip, sense in (("ramp_rise.txt", upper, +1), ("ramp_fall.txt", lower, -1)):
+        source = folder / name
+        delays.append(ramp_delay(read_waveform(source), trip, sense, 2 * ib / c1, source))
+    ramp_time = (upper - lower) / 2 * c1 / (2 * ib)
+    found += [("tau_ramp_us", max(delays) * 1e6), ("quarter_period_us", (ramp_time + max(delays)) * 1e6)]
 
     # currents
     time = triangle["time"]

@@ -34,4 +34,12 @@ IWP   INP   VSS   12p
 IWN   INN   VSS   -7p
 RIB   IB    VSS   10e6
 
+* Internal nets that the bench prints, held at ground
+RGA   GA    VSS   1e9
+RGB   GB    VSS   1e9
+RNA   NA    VSS   1e9
+RPA   PA    VSS   1e9
+RDA   DA    VSS   1e9
+RDB   DB    VSS   1e9
+
 .ends adsm_comparator

@@ -3,7 +3,8 @@
 # ============================================================================
 # The tests import it and write the run into a folder of their own; run as
 # python3 tests/cases/comparator/synthetic.py FOLDER to look at one. The
-# waveforms follow the bench deck's triangle and steps. Each output edge is a pair of samples 1 ns
+# waveforms follow the bench deck's triangle, loop ramps and steps, and the
+# loop file its IB and C1. Each output edge is a pair of samples 1 ns
 # either side of its instant, so linear interpolation finds the instant itself.
 
 import sys
@@ -25,6 +26,18 @@ TRIANGLE_END = 97e-3
 # Trip points of OUTP in V, and the OUTN edges just after them
 UPPER, LOWER = 9e-3, -7e-3
 OUTN_LAG     = (20e-6, 30e-6)
+
+# IB and C1 of the loop file, and the loop ramps' preset past the other trip
+# point and lead before their own
+IB, C1 = 5e-9, 50e-12
+PRESET = 10e-3
+LEAD   = 20e-3
+
+# Ramp delays in s of OUTP and OUTN after v(vid) passes its trip point
+RAMP_DELAYS = {
+    "rise": (40e-6, 52e-6),
+    "fall": (61e-6, 45e-6),
+}
 
 # Step delays in s: OUTP and OUTN after the step up, then after the step down
 DELAYS = {
@@ -81,6 +94,35 @@ def triangle(folder):
 
 
 # ----------------------------------------------------------------------------
+# Loop ramps
+# ----------------------------------------------------------------------------
+
+def loop(folder, ib_na=IB * 1e9, c1_pf=C1 * 1e12):
+    lines = ["# Written by tests/cases/comparator/synthetic.py.", f"ib_na = {ib_na:g}", f"c1_pf = {c1_pf:g}"]
+    (Path(folder) / "loop.txt").write_text("\n".join(lines) + "\n")
+
+
+def ramp(folder, name, delays=None, lead=LEAD, slope=2 * IB / C1):
+    """ramp_rise.txt or ramp_fall.txt, with v(vid) passing its trip point at 200 us plus lead/slope."""
+    sense = 1 if name == "rise" else -1
+    trip, other = (UPPER, LOWER) if sense > 0 else (LOWER, UPPER)
+    preset, start = other - sense * PRESET, trip - sense * lead
+    begin, end = 200e-6, 700e-6
+    passing = begin + lead / slope
+    positive, negative = delays or RAMP_DELAYS[name]
+    edges = (passing + positive, passing + negative)
+    time = grid(5e-6, end, extra=[[1e-6, 1.1e-6]], edges=edges)
+
+    vid = np.interp(time, [0, 1e-6, 1.1e-6, begin, end],
+                    [preset, preset, start, start, start + sense * slope * (end - begin)])
+    after = (pulse(time, edges[0], 1), pulse(time, edges[1], 1))
+    outp = VDD * (after[0] if sense > 0 else 1 - after[0])
+    outn = VDD * (1 - after[1] if sense > 0 else after[1])
+    constant = np.ones_like(time)
+    write(folder, f"ramp_{name}.txt", time, vid, outp, outn, -30e-9 * constant, 12e-12 * constant, -7e-12 * constant)
+
+
+# ----------------------------------------------------------------------------
 # Steps
 # ----------------------------------------------------------------------------
 
@@ -102,6 +144,9 @@ def write_run(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     triangle(folder)
+    loop(folder)
+    for name in RAMP_DELAYS:
+        ramp(folder, name)
     for overdrive in DELAYS:
         step(folder, overdrive)
     return folder
