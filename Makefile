@@ -21,7 +21,7 @@ NILWATT = $(RUN) -m nilwatt
 SIGNED  = build/signoff/$(basename $(notdir $(CONFIG)))
 
 .NOTPARALLEL:
-.PHONY: all venv emit layout bench signoff characterise compare crossings test
+.PHONY: all venv emit layout bench signoff characterise size compare crossings test
 
 all: emit layout bench
 
@@ -57,6 +57,10 @@ signoff: venv
 # Remake every device table and figure, about 10 core-minutes.
 characterise: venv
 	$(NILWATT) characterise
+
+# The comparator's load from its targets, and the predictions beside signoff's last run
+size: venv
+	$(NILWATT) size --design $(DESIGN)
 
 # Predictions beside ngspice, after a signoff run, into doc/compare.rst.
 compare: venv

@@ -158,8 +158,14 @@ point. The table below names them.
      - sizes of the input pair, its loads and the DAC sources
 
 The delay that eq. 7 wants is the comparator's delay for a ramp at the
-loop's slope 2 IB/C1. Until the comparator bench measures it, the engine
-takes the step delay at 10 mV, which is shorter.
+loop's slope 2 IB/C1. The comparator bench measures it and prints a + tau,
+which the comparison takes at tt for eq. 7's centre frequency.
+
+The offset budget adds a term to eq. 29. The comparator's own offset
+reaches the modulator's input divided by the integrator's DC gain, and adds
+to eq. 29 in quadrature. Its share is a quarter of the 2.5 mV worst-corner
+target, so the integrator's DC gain must be at least the comparator's
+offset sigma over 0.625 mV.
 
 5. Second simulations
 ---------------------

@@ -113,13 +113,21 @@ def test_missing_or_garbled_signoff_run_fails(run, damage, message):
 
 
 def test_centre_frequency_from_the_comparator_figures(run):
+    with open(run / "spec" / "values.csv", "a") as values:
+        values.write("comparator_delay_ramp,tt,112.0,us,layout\n")
     values = signoff_values(run)
     rows = {one.name: one for one in comparison.signoff_comparisons(values, {"point": {"ib_na": 5, "c1_pf": 50}})}
 
-    # 4 (10.9013 mV 50 pF / 10 nA + 36.3039 us) = 363.24 us
-    assert rows["centre_frequency"].predicted == pytest.approx(1e-3 / (4 * (54.5065e-6 + 36.3039e-6)), rel=1e-6)
+    # a + tau of 112 us is a quarter of the period, so fc is 1/448 us
+    assert rows["centre_frequency"].predicted == pytest.approx(1e-3 / (4 * 112e-6), rel=1e-9)
     assert rows["centre_frequency"].judged() == "not available"
     assert rows["hysteresis"].simulated == pytest.approx(10.9013)
+
+
+def test_centre_frequency_without_the_ramp_row(run):
+    values = signoff_values(run)
+    rows = {one.name: one for one in comparison.signoff_comparisons(values, {"point": {"ib_na": 5, "c1_pf": 50}})}
+    assert math.isnan(rows["centre_frequency"].predicted)
 
 
 # ----------------------------------------------------------------------------

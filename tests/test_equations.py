@@ -187,6 +187,31 @@ def test_eqs_28_and_29_at_hand_points():
     assert offset.offset_sigma(gm, 6e-8, avn, avp, areas) == pytest.approx(hand, rel=1e-12)
 
 
+def test_comparator_term_by_hand():
+    # 9 mV of comparator offset behind a gain of 18 is 0.5 mV at the input,
+    # which beside 2 mV of eq. 29 gives sqrt(4.25) mV
+    assert offset.comparator_term(9e-3, 18.0) == pytest.approx(0.5e-3, rel=1e-12)
+    assert offset.total_offset_sigma(2e-3, 9e-3, 18.0) == pytest.approx(math.sqrt(4.25) * 1e-3, rel=1e-12)
+    assert offset.integrator_gain_needed(9e-3) == pytest.approx(9e-3 / 0.625e-3, rel=1e-12)
+
+
+def test_gain_needed_just_past_the_share():
+    gain = offset.integrator_gain_needed(13e-3)
+    assert offset.comparator_term(13e-3, gain * 0.99) > 0.25 * offset.OFFSET_TARGET
+    assert offset.comparator_term(13e-3, gain * 1.01) < 0.25 * offset.OFFSET_TARGET
+
+
+@pytest.mark.parametrize("sigma, gain", [(9e-3, 0.0), (9e-3, -3.0), (9e-3, math.nan), (-1e-3, 20.0), (math.inf, 20.0)])
+def test_comparator_term_refuses(sigma, gain):
+    with pytest.raises(ValueError):
+        offset.comparator_term(sigma, gain)
+
+
+def test_gain_needed_refuses_a_share_out_of_range():
+    with pytest.raises(ValueError):
+        offset.integrator_gain_needed(9e-3, share=0.0)
+
+
 # ----------------------------------------------------------------------------
 # Synthetic modulator
 # ----------------------------------------------------------------------------

@@ -121,6 +121,17 @@ def compare(args, kit):
     return run_compare(Path.cwd(), args.only, Path(args.signoff), Path(args.pending), Path(args.design), args.workers)
 
 
+def size(args, kit):
+    from nilwatt.sizing.comparator import size as size_comparator
+
+    # Exit 2 on a missing table or design entry, apart from a load that the check finds changed.
+    try:
+        return size_comparator(Path.cwd(), Path(args.design), Path(args.signoff), args.check)
+    except NilwattError as error:
+        print(f"nilwatt: error: {error}", file=sys.stderr)
+        return 2
+
+
 def budget(args, kit):
     text, within = budget_report(args.folder)
     print(text)
@@ -161,6 +172,13 @@ def parser():
     one.add_argument("--design", default=DESIGN, help=f"design point (default {DESIGN})")
     one.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice runs side by side")
     one.set_defaults(run=compare)
+
+    one = commands.add_parser("size", help="size the comparator's load from its targets, with predictions and windows")
+    one.add_argument("--design", default=DESIGN, help=f"design point (default {DESIGN})")
+    one.add_argument("--signoff", default=SIGNOFF_RUN, help=f"a finished signoff run (default {SIGNOFF_RUN})")
+    one.add_argument("--check", action="store_true",
+                     help="compute without writing, and fail where the design point holds another load")
+    one.set_defaults(run=size, kit_needed=True)
 
     one = commands.add_parser("budget", help="core-minutes of a finished signoff run")
     one.add_argument("folder", nargs="?", default=SIGNOFF_RUN, help=f"its output folder (default {SIGNOFF_RUN})")

@@ -273,18 +273,21 @@ def signoff_values(folder: Path) -> dict:
     return found
 
 
-def signoff_comparisons(values: dict, design: dict) -> list:
-    """Rows that wait for cells; each prints what is known and stays not available."""
+def signoff_comparisons(values: dict, design: dict, hysteresis_mv: float = math.nan) -> list:
+    """Rows of the cell figures: nilwatt size's H, and rows that wait for cells and stay not available."""
     point = design.get("point", {})
     h = values.get(("comparator_hysteresis", "tt"))
-    tau = values.get(("comparator_delay", "tt"))
+    quarter = values.get(("comparator_delay_ramp", "tt"))
     ib, c1 = point.get("ib_na"), point.get("c1_pf")
     fc = math.nan
-    if None not in (h, tau, ib, c1):
-        fc = period.centre_frequency(h * 1e-3, c1 * 1e-12, ib * 1e-9, tau * 1e-6) / 1e3
+
+    # eq. 7 takes the delay on the loop's ramp, which the bench gives as a + tau
+    if None not in (h, quarter, ib, c1):
+        tau = quarter * 1e-6 - h * 1e-3 * c1 * 1e-12 / (2 * ib * 1e-9)
+        fc = period.centre_frequency(h * 1e-3, c1 * 1e-12, ib * 1e-9, tau) / 1e3
     return [
-        Comparison("hysteresis", "comparator H at tt", "engine", "signoff comparator bench", "mV",
-                   math.nan, h if h is not None else math.nan),
+        Comparison("hysteresis", "comparator H at tt", "nilwatt size", "signoff comparator bench", "mV",
+                   hysteresis_mv, h if h is not None else math.nan),
         Comparison("centre_frequency", "fc at tt", "eq. 7", "signoff idle bench", "kHz", fc, math.nan),
         Comparison("offset_sigma", "offset sigma", "eq. 29", "signoff offset bench", "mV"),
         Comparison("noise", "input-referred noise", "eqs. 21 and 22", "integrator noise bench", "uV rms"),
@@ -378,7 +381,11 @@ def compare(root: Path = Path("."), only=(), signoff_run: Path = SIGNOFF_RUN, pe
     if any(name in SIGNOFF_ROWS for name in names):
         values = signoff_values(Path(root) / signoff_run)
         design = load_design(Path(root) / design_path)
-        comparisons += [one for one in signoff_comparisons(values, design) if one.name in names]
+        hysteresis_mv = math.nan
+        if "hysteresis" in names:
+            from nilwatt.sizing.comparator import nominal_hysteresis
+            hysteresis_mv = nominal_hysteresis(Path(root), design) * 1e3
+        comparisons += [one for one in signoff_comparisons(values, design, hysteresis_mv) if one.name in names]
     with Pool(workers=workers) as pool:
         found, runs, seconds = loop_comparisons(names, Path(root), pool)
     comparisons += found

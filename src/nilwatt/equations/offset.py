@@ -2,6 +2,8 @@
 # offset.py    eqs. 28 and 29, DAC current and input offset spread
 # ============================================================================
 
+import math
+
 import sympy
 
 from nilwatt.devices.extract import thermal_voltage
@@ -39,3 +41,36 @@ def offset_sigma(gm, gmb6, avn, avp, areas) -> float:
         values[f"gm{index}"] = gm[index]
         values[f"W{index}"], values[f"L{index}"] = areas[index]
     return numeric(SIGMA_VOS, SIGMA_VOS_SYMBOLS, values)
+
+
+# ----------------------------------------------------------------------------
+# Comparator term of the offset budget
+# ----------------------------------------------------------------------------
+# The comparator's own offset reaches the modulator's input divided by the
+# integrator's DC gain, and adds in quadrature to eq. 29. Its share is a
+# quarter of the design's 2.5 mV worst-corner target (architecture,
+# sections 7.4 and 7.6).
+
+OFFSET_TARGET    = 2.5e-3
+COMPARATOR_SHARE = 0.25
+
+
+def comparator_term(sigma_comparator, gain) -> float:
+    """The comparator's offset sigma referred to the modulator's input, in V."""
+    if not (gain > 0 and math.isfinite(gain)):
+        raise ValueError(f"an integrator DC gain of {gain!r} refers no offset")
+    if not (sigma_comparator >= 0 and math.isfinite(sigma_comparator)):
+        raise ValueError(f"a comparator offset sigma of {sigma_comparator!r} V is not a spread")
+    return sigma_comparator / gain
+
+
+def total_offset_sigma(sigma_eq29, sigma_comparator, gain) -> float:
+    """Eq. 29 and the comparator term together, in V."""
+    return math.hypot(sigma_eq29, comparator_term(sigma_comparator, gain))
+
+
+def integrator_gain_needed(sigma_comparator, target=OFFSET_TARGET, share=COMPARATOR_SHARE) -> float:
+    """The least integrator DC gain that keeps the comparator term within its share of the target."""
+    if not 0 < share <= 1:
+        raise ValueError(f"a share of {share!r} of the offset target is not a share")
+    return comparator_term(sigma_comparator, 1.0) / (share * target)

@@ -65,6 +65,15 @@ the budget or the comparison fails.
 
     make test
 
+`make size` runs `nilwatt size`, which sizes the comparator's load from the
+targets in `design/adsm.toml`, writes its finger counts back there, and
+prints its predictions of H, the spread of H, the ramp delay and the supply
+current beside the figures of signoff's last run, with a window table of
+every device at ss_cold_low and ff_hot_high. `doc/sizing.rst` describes
+its models.
+
+    make size
+
 The device tables in `data/devices` and their datasheet section
 `doc/devices.rst` come from the kit's models through `make characterise`,
 which takes about 10 core-minutes and is not part of CI.
