@@ -21,7 +21,7 @@ NILWATT = $(RUN) -m nilwatt
 SIGNED  = build/signoff/$(basename $(notdir $(CONFIG)))
 
 .NOTPARALLEL:
-.PHONY: all venv emit layout bench signoff characterise size compare crossings test
+.PHONY: all venv emit layout bench signoff characterise size compare crossings linearity test
 
 all: emit layout bench
 
@@ -72,6 +72,10 @@ crossings: venv
 	@verdict=0; signoff run signoff/adsm_crossings.toml --only spec || verdict=$$?; \
 	$(RUN) design/crossings.py $(BENCH) || exit $$?; \
 	exit $$verdict
+
+# The HD3 of the integrator's connection against m, outside CI, into doc/linearity.rst
+linearity: venv
+	$(RUN) design/linearity.py
 
 # ----------------------------------------------------------------------------
 # Tests run by CI

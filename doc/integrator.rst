@@ -1,0 +1,65 @@
+.. ===========================================================================
+.. integrator.rst    datasheet section of the Gm-C integrator, first part
+.. ===========================================================================
+
+Gm-C integrator adsm_integrator
+===============================
+
+1. Design
+---------
+
+The integrator is not drawn yet. This section states the transconductor
+connection that it will use and how the ratio m of eq. 12 enters that
+connection, because the reference paper cites the transconductor without
+giving its topology.
+
+Each side of the transconductor has three groups of pfet_01v8_lvt devices,
+all with the input on their n-wells and their sources on one node. M1A and
+M1B form a tailed pair. Their common gate G1 is held by a servo, in which two
+replicas of M1, one on each input, hold the sum of their currents at a copy
+of IB, so that M1A and M1B share a fixed total as a tailed pair does, with no
+tail device taking headroom from a 0.40 V supply. M3A and M3B, of M1's size,
+and M2A and M2B, of a ratio r of M1's W/L, are tail-less and sit on a gate
+that follows IB only slowly, so that each of them carries an exponential of
+its own input.
+
+2. How m enters the connection
+------------------------------
+
+In weak inversion with a constant slope factor n, a bulk-driven pfet's
+current varies as exp(-k v) with the voltage v on its well, where
+k = (n - 1)/(n UT). With x = k vid, the tailed pair's differential current is
+2 I1 tanh(x/2), about I1 (x - x^3/12), and a tail-less pair's is
+2 I sinh(x/2), about I (x + x^3/24). Let m be the tailed devices' share of
+the total current. The differential current is then proportional to
+x + (1 - 3m) x^3/24, and a sine of amplitude A gives
+
+    HD3 = (1 - 3m) (k A)^2 / 96,
+
+which vanishes at m = 1/3, as eq. 12 does. The tail-less current of M2 and M3
+is (1 + r) times that of M1, so m = 1/(2 + r), the form of eq. 13. Equal
+aspect ratios of M1, M2 and M3, r = 1, give m = 1/3, and the integrator is
+sized so.
+
+3. Linearity study
+------------------
+
+The derivation leaves out how n moves with the well's voltage, which is the
+origin of the gamma term of eq. 12. The linearity study of the integrator's
+connection holds the outputs at half of VDD, biases the connection with ideal sources and
+sweeps r at tt, ss_cold_low and ff_hot_high. It finds the least HD3 at a
+ratio of 0.75 (m = 0.364) at all three corners, and at least 69 dB below the
+fundamental at the designed ratio of 1, inside the -60 dBc that section 7.6
+of the architecture allows for THD. The figures and the command that made
+them are in that study's section 2.
+
+4. Open items
+-------------
+
+The output stage, the common-mode feedback, the replica loop of the source
+node, the bias from IB, the sizes, the layout and every bench of the
+integrator's rows are not built. The comparator accepts its inputs between
+0.05 and 0.15 V below VDD, so the integrator's outputs must sit there. A
+pull-up from VDD then has 0.05 to 0.15 V across it, under 4 UT at 85 C at
+the upper end, which the output stage has to be chosen around. These items
+stand in ``signoff/pending`` under the integrator's rows.

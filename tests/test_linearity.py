@@ -1,0 +1,135 @@
+# ============================================================================
+# test_linearity.py    HD3 and null of the integrator linearity study
+# ============================================================================
+
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).parents[1]
+
+
+def script(name):
+    spec = importlib.util.spec_from_file_location(f"design_{name}", ROOT / "design" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+linearity = script("linearity")
+
+
+def sweep_file(path, vid, first, second):
+    lines = ["# a DC sweep written by the test"] + [f"{v:.9e} {a:.9e} {b:.9e}" for v, a, b in zip(vid, first, second)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Harmonics by hand
+# ----------------------------------------------------------------------------
+
+def test_cubic_current_gives_the_hand_hd3():
+    # i = c1 v + c3 v^3 along A sin: fundamental c1 A + 3 c3 A^3/4, third c3 A^3/4
+    c1, c3, amplitude = 1e-7, -4e-6, 0.075
+    vid = np.linspace(-0.08, 0.08, 3201)
+    hd3, slope = linearity.harmonics(vid, c1 * vid + c3 * vid**3, amplitude)
+    hand = 20 * math.log10(abs(c3) * amplitude**2 / 4 / (c1 + 3 * c3 * amplitude**2 / 4))
+    assert hd3 == pytest.approx(hand, abs=0.05)
+    assert slope == pytest.approx(c1, rel=1e-3)
+
+
+def test_linear_current_has_no_third_harmonic():
+    vid = np.linspace(-0.08, 0.08, 401)
+    hd3, slope = linearity.harmonics(vid, -2e-7 * vid, 0.075)
+    assert hd3 < -150
+    assert slope == pytest.approx(-2e-7, rel=1e-9)
+
+
+def test_sparse_sweep_at_zero_fails():
+    vid = np.linspace(-0.08, 0.08, 21)
+    with pytest.raises(linearity.LinearityError, match="fewer than 5 points"):
+        linearity.harmonics(vid, vid, 0.075)
+
+
+def test_sweep_short_of_the_amplitude_fails():
+    vid = np.linspace(-0.07, 0.08, 301)
+    with pytest.raises(linearity.LinearityError, match="does not span"):
+        linearity.harmonics(vid, vid, 0.075)
+
+
+def test_exponential_pair_nulls_at_a_third():
+    # tailed share m as tanh and the rest as sinh: the third order cancels at
+    # m = 1/3, which a small amplitude shows clear of the fifth order
+    vid = np.linspace(-0.025, 0.025, 4001)
+    x = 9.0 * vid
+    results = {}
+    for m in (0.3, 1 / 3, 0.36):
+        current = m * 2 * np.tanh(x / 2) + (1 - m) * 2 * np.sinh(x / 2)
+        results[m] = linearity.harmonics(vid, current, 0.02)[0]
+    assert results[1 / 3] < min(results[0.3], results[0.36]) - 15
+
+
+def test_share_of_eq_13():
+    assert linearity.share(1.0) == pytest.approx(1 / 3)
+    assert linearity.share(0.0) == pytest.approx(1 / 2)
+
+
+# ----------------------------------------------------------------------------
+# Sweep files
+# ----------------------------------------------------------------------------
+
+def test_sweep_file_gives_the_difference(tmp_path):
+    vid = np.linspace(-0.1, 0.1, 5)
+    path = sweep_file(tmp_path / "sweep.txt", vid, 3 * vid + 1, vid + 1)
+    read, difference = linearity.read_sweep(path)
+    assert np.allclose(read, vid) and np.allclose(difference, 2 * vid)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("0 1 2\n1 2\n2 3 4\n", "2 values where the sweep writes 3"),
+    ("0 1 2\n1 2x 3\n2 3 4\n", "is not three numbers"),
+    ("0 1 2\n1 nan 3\n2 3 4\n", "is not three finite numbers"),
+    ("0 1 2\n2 2 3\n1 3 4\n", "does not rise"),
+    ("0 1 2\n", "holds no sweep"),
+])
+def test_garbled_sweep_fails(tmp_path, text, words):
+    path = tmp_path / "sweep.txt"
+    path.write_text(text)
+    with pytest.raises(linearity.LinearityError, match=words):
+        linearity.read_sweep(path)
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(linearity.LinearityError, match="is missing"):
+        linearity.read_sweep(tmp_path / "sweep.txt")
+
+
+# ----------------------------------------------------------------------------
+# Null
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_null_takes_the_least_hd3_in_both_orders(order):
+    points = [linearity.Point("tt", 0.5, -71.6, 1e-7), linearity.Point("tt", 0.75, -83.3, 1e-7),
+              linearity.Point("tt", 1.0, -69.3, 1e-7)][::order]
+    assert linearity.null(points)["tt"].ratio == 0.75
+
+
+def test_null_keeps_corners_apart():
+    points = [linearity.Point("tt", 1.0, -70.0, 1e-7), linearity.Point("ss_cold_low", 0.5, -90.0, 1e-7),
+              linearity.Point("tt", 0.5, -60.0, 1e-7)]
+    found = linearity.null(points)
+    assert found["tt"].ratio == 1.0 and found["ss_cold_low"].ratio == 0.5
+
+
+def test_document_names_its_generator():
+    points = [linearity.Point(name, ratio, -60.0 - 10 * (ratio == 0.75), -1e-7)
+              for name in linearity.CORNERS for ratio in linearity.RATIOS]
+    text = linearity.document(points, 0.11)
+    assert ".. Generated by design/linearity.py" in text
+    assert "falls at a ratio of 0.75 at tt" in " ".join(text.split())
+    assert "transconductance at tt is 100.0 nS" in " ".join(text.split())

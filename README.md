@@ -74,6 +74,10 @@ its models.
 
     make size
 
+`make linearity` sweeps the ratio of the integrator's tail-less device M2 to
+its tailed device M1 at three corners and writes the HD3 of each into
+`doc/linearity.rst`, in a few seconds and outside CI.
+
 The device tables in `data/devices` and their datasheet section
 `doc/devices.rst` come from the kit's models through `make characterise`,
 which takes about 10 core-minutes and is not part of CI.
