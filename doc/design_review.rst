@@ -52,29 +52,29 @@ pipe and the comparator cell, and the last by the equation engine.
        gate sits near ground at ss_cold_low and within a few tens of
        millivolts of VDD at ff_hot_high. Logic devices use L of 1 um.
      - Covered is the absence of a diode-set current, which the schematic
-       shows, and the logic length. Not covered is the bias over the
-       corners. The rows ``comparator_current`` (every corner) and
-       ``comparator_current_nominal`` (tt) hold only a maximum, so they
-       pass both ends where the servo has no range. The signoff run of
-       ``make test`` gives 12.9 nA at ss_cold_low and 64.8 nA at ff_hot_high
-       against 42.3 nA at tt, and an operating point of the schematic with
-       the inputs 30 mV either side of VDD less 0.1 V puts GA at 1.4 mV at
-       ss_cold_low and 27 mV below VDD at ff_hot_high, which leaves M21 in
-       triode. The corner-window check of the sizing is not built yet, and
-       its pending row names both corners.
+       shows, and the logic length. The bias over the corners is now
+       checked, and it misses at both ends. The row ``comparator_current`` now holds a
+       floor of 20 nA beside its ceiling, and the redesigned comparator
+       draws 32.5 nA at ss_cold_low and 95.0 nA at ff_hot_high against
+       37.6 nA at tt in the signoff run of ``make test``. ``nilwatt size``
+       checks each device's window at ss_cold_low and ff_hot_high and finds
+       the servo railed at both, for the reason that the comparator's
+       datasheet gives in section 5, and the row
+       ``nilwatt:sizing:corner_windows`` keeps that open.
    * - 10
      - A tail-less pair with sources on VDD and wells near VDD/2 is 0.3 V
        forward at 0.60 V, and a schematic without junction areas hides it.
      - medium
-     - The comparator keeps its sources on VDD and takes its inputs, the
-       integrator outputs, at VDD less 0.1 V, so the source-to-well
-       junctions are 0.1 V forward at every corner. The integrator's output
-       common mode is chosen to match. Emitted netlists carry each finger's
-       drawn junction areas and perimeters from the same code that draws
-       it.
+     - The comparator keeps its sources on VDD and accepts its inputs, the
+       integrator outputs, between 0.05 and 0.15 V below VDD, so the
+       source-to-well junctions are at most 0.15 V forward at every corner.
+       The integrator's output common mode is to sit in that window.
+       Emitted netlists carry each finger's drawn junction areas and
+       perimeters from the same code that draws it.
      - The rows ``comparator_well_inp`` and ``comparator_well_inn`` at every
-       corner on the extracted netlist, each pin carrying the wells of two
-       devices.
+       corner on the extracted netlist, and ``comparator_well_cm_inp`` and
+       ``comparator_well_cm_inn`` at both ends of the window, each pin
+       carrying the wells of M15 of one side and M16 and MU of the other.
    * - 6
      - The eq. 11 check passes the planted fault and fails the clean engine
        at a depth of 0.4.
