@@ -21,7 +21,7 @@ NILWATT = $(RUN) -m nilwatt
 SIGNED  = build/signoff/$(basename $(notdir $(CONFIG)))
 
 .NOTPARALLEL:
-.PHONY: all venv emit layout bench signoff characterise size compare crossings linearity test
+.PHONY: all venv emit layout bench signoff characterise size compare crossings linearity output-stage test
 
 all: emit layout bench
 
@@ -76,6 +76,10 @@ crossings: venv
 # The HD3 of the integrator's connection against m, outside CI, into doc/linearity.rst
 linearity: venv
 	$(RUN) design/linearity.py
+
+# The gain of the integrator's output branch against its level below VDD, outside CI
+output-stage: venv
+	$(RUN) design/output_stage.py
 
 # ----------------------------------------------------------------------------
 # Tests run by CI

@@ -14,9 +14,9 @@ from pathlib import Path
 import numpy as np
 
 from nilwatt import NilwattError
-from nilwatt.design import load_toml
-from nilwatt.kit import Corner, load
+from nilwatt.kit import load
 from nilwatt.netlist.render import environment, render, write_atomic
+from nilwatt.sizing.comparator import corners_of
 from nilwatt.spice import Job, Pool
 
 ROOT     = Path(__file__).resolve().parent.parent
@@ -136,10 +136,7 @@ def null(points) -> dict:
 # ----------------------------------------------------------------------------
 
 def corners(root) -> dict:
-    found = {}
-    for entry in load_toml(root / LIMITS, root).get("corner", []):
-        found[entry["name"]] = Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"],
-                                      entry.get("res", "typ"), entry.get("cap", "typ"))
+    found = corners_of(Path(root) / LIMITS)
     missing = [name for name in CORNERS if name not in found]
     if missing:
         raise LinearityError(f"{LIMITS} has no corner {', '.join(missing)}")
@@ -149,8 +146,9 @@ def corners(root) -> dict:
 def jobs(root, kit) -> list:
     jinja = environment(root)
     found = []
+    known = corners(root)
     for name in CORNERS:
-        corner = corners(root)[name]
+        corner = known[name]
         for ratio in RATIOS:
             values = {"header": "\n".join(kit.header(corner)), "vdd": corner.vdd,
                       "input_cm": round(corner.vdd - INPUT_BELOW, 6), "output_cm": corner.vdd * OUTPUT_SHARE,

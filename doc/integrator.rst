@@ -53,13 +53,26 @@ fundamental at the designed ratio of 1, inside the -60 dBc that section 7.6
 of the architecture allows for THD. The figures and the command that made
 them are in that study's section 2.
 
-4. Open items
+4. Output level
+---------------
+
+The comparator accepts its inputs between 0.05 and 0.15 V below VDD, so the
+integrator's outputs must sit there. A pull-up from VDD then has 0.05 to
+0.15 V across it, where its output resistance falls. The output level study
+of the integrator balances such a pull-up against an nfet mirror that
+carries one side's current and reads the gain that the connection's
+transconductance gives across it. It finds a DC gain of 15, the least that
+the offset budget asks for, at every corner only from 0.2 V below VDD with a
+pull-up 8 um long, and from 0.25 V with one 4 um long. Inside the
+comparator's window the gain at 0.15 V below VDD is at most 11.6 at tt and
+10.7 at ff_hot_high. So the window and the gain cannot both hold with a
+plain pull-up, and either the output branch raises its resistance by other
+means or the comparator takes its inputs lower. That choice is open.
+
+5. Open items
 -------------
 
 The output stage, the common-mode feedback, the replica loop of the source
 node, the bias from IB, the sizes, the layout and every bench of the
-integrator's rows are not built. The comparator accepts its inputs between
-0.05 and 0.15 V below VDD, so the integrator's outputs must sit there. A
-pull-up from VDD then has 0.05 to 0.15 V across it, under 4 UT at 85 C at
-the upper end, which the output stage has to be chosen around. These items
-stand in ``signoff/pending`` under the integrator's rows.
+integrator's rows are not built. They stand in ``signoff/pending`` under the
+integrator's rows.

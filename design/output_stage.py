@@ -1,0 +1,194 @@
+# ============================================================================
+# output_stage.py    DC gain of the integrator's output branch near VDD
+# ============================================================================
+# Run from the project root: PYTHONPATH=src python3 design/output_stage.py
+# It renders templates/study/output_stage.sp.j2 for each corner, output
+# level and pull-up length, and writes doc/output_stage.rst.
+
+import math
+import sys
+import textwrap
+from dataclasses import dataclass
+from pathlib import Path
+
+from nilwatt import NilwattError
+from nilwatt.kit import load
+from nilwatt.netlist.render import environment, render, write_atomic
+from nilwatt.sizing.comparator import corners_of
+from nilwatt.spice import Job, Pool
+
+ROOT    = Path(__file__).resolve().parent.parent
+DECK    = Path("templates/study/output_stage.sp.j2")
+LIMITS  = Path("signoff/adsm.limits.toml")
+RUNS    = Path("build/output_stage")
+DOC     = Path("doc/output_stage.rst")
+KIT     = "sky130A"
+COMMAND = "PYTHONPATH=src python3 design/output_stage.py"
+
+CORNERS  = ("tt", "ss_cold_low", "ff_hot_high")
+BELOW    = (0.05, 0.10, 0.15, 0.20, 0.25)
+PULL_UPS = (4.0, 8.0)
+
+# The branch carries what one side of the linearity study's connection
+# carries at its designed ratio, three devices of 5 nA, and takes that
+# study's transconductance at tt. The gain it needs is the offset budget's.
+WIDTH         = 4.0
+MIRROR_LENGTH = 8.0
+CURRENT       = 15e-9
+GM            = 112.8e-9
+GAIN_NEEDED   = 15.0
+
+
+class OutputStageError(NilwattError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    corner:  str
+    below:   float
+    pull_up: float
+    ro_ohm:  float
+
+    @property
+    def gain(self) -> float:
+        return GM * self.ro_ohm
+
+
+def resistance(values, source) -> float:
+    """The output resistance that one run printed, which must be a positive number."""
+    if "ro_ohm" not in values:
+        raise OutputStageError(f"{source} printed no ro_ohm")
+    value = values["ro_ohm"]
+    if not (math.isfinite(value) and value > 0):
+        raise OutputStageError(f"{source} printed ro_ohm = {value!r}")
+    return value
+
+
+def least_level(points) -> dict:
+    """{pull-up length: the least depth below VDD at which every corner reaches the gain}, None where none does."""
+    found = {}
+    for length in sorted({point.pull_up for point in points}):
+        levels = sorted({point.below for point in points if point.pull_up == length})
+        found[length] = next((level for level in levels
+                              if all(point.gain >= GAIN_NEEDED for point in points
+                                     if point.pull_up == length and point.below == level)), None)
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def jobs(root, kit) -> list:
+    jinja = environment(root)
+    known = corners_of(Path(root) / LIMITS)
+    missing = [name for name in CORNERS if name not in known]
+    if missing:
+        raise OutputStageError(f"{LIMITS} has no corner {', '.join(missing)}")
+    found = []
+    for name in CORNERS:
+        corner = known[name]
+        for below in BELOW:
+            for length in PULL_UPS:
+                values = {"header": "\n".join(kit.header(corner)), "vdd": corner.vdd, "below": below,
+                          "current": CURRENT, "width": WIDTH, "mirror_length": MIRROR_LENGTH,
+                          "pull_up_length": length}
+                folder = root / RUNS / f"{name}_{below:g}_{length:g}"
+                found.append(((name, below, length), Job(render(jinja, DECK, values), folder, 10.0)))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------------
+
+def paragraph(text) -> str:
+    return textwrap.fill(" ".join(text.split()), width=76)
+
+
+def document(points, cpu_minutes) -> str:
+    rows = []
+    for below in BELOW:
+        for length in PULL_UPS:
+            cells = [f"{below:g}", f"{length:g}"]
+            for name in CORNERS:
+                point = next(p for p in points if (p.corner, p.below, p.pull_up) == (name, below, length))
+                cells.append(f"{point.gain:.1f}")
+            rows.append(cells)
+    table = "\n".join("   * - " + "\n     - ".join(cells) for cells in rows)
+    heads = "\n".join(f"     - Gain at {name}" for name in CORNERS)
+    levels = least_level(points)
+    reached = [f"{level:g} V below VDD with a pull-up {length:g} um long" for length, level in levels.items()
+               if level is not None]
+    verdict = (f"Every corner reaches a gain of {GAIN_NEEDED:g} from " + " and from ".join(reached) + "."
+               if reached else f"No level of the study reaches a gain of {GAIN_NEEDED:g} at every corner.")
+    study = paragraph(f"""The study holds the output of one side's branch at each depth below
+        VDD, balances a pfet pull-up from VDD against an nfet mirror that carries
+        {CURRENT * 1e9:g} nA, and reads the output resistance from two operating points
+        5 mV apart. The devices are {WIDTH:g} um wide, the mirror {MIRROR_LENGTH:g} um
+        long. The gain is that resistance times the {GM * 1e9:g} nS that the linearity
+        study of the integrator's connection finds at tt. Ideal sources bias the study,
+        so its figures place the output level and do not stand for the drawn cell.""")
+    figures = paragraph(f"""The table below gives the DC gain at each depth below VDD and
+        pull-up length. ``{COMMAND}`` made it in {len(points)} ngspice runs of
+        {cpu_minutes:.2f} core-minutes in all.""")
+    found = paragraph(f"""{verdict} The comparator accepts its inputs from 0.05 to 0.15 V
+        below VDD, and the offset budget asks for a gain of at least {GAIN_NEEDED:g}.""")
+    return f""".. ===========================================================================
+.. output_stage.rst    DC gain of the integrator's output branch near VDD
+.. ===========================================================================
+.. Generated by design/output_stage.py from templates/study/output_stage.sp.j2;
+.. remade by: {COMMAND}
+
+Output level study of the integrator
+====================================
+
+1. Study
+--------
+
+{study}
+
+2. Figures
+----------
+
+{figures}
+
+.. list-table::
+   :header-rows: 1
+
+   * - Below VDD (V)
+     - Pull-up L (um)
+{heads}
+{table}
+
+{found}
+"""
+
+
+def main(argv=None, root=ROOT, workers=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        print(f"output_stage.py: takes no arguments, not {' '.join(argv)}", file=sys.stderr)
+        return 2
+    try:
+        kit = load(KIT)
+        planned = jobs(Path(root), kit)
+        with Pool(workers=workers) as pool:
+            results = pool.run([job for _, job in planned])
+        points = [Point(*key, resistance(result.values, result.log))
+                  for (key, _), result in zip(planned, results)]
+        cpu = sum(result.cpu_seconds for result in results) / 60
+        write_atomic({Path(root) / DOC: document(points, cpu)})
+    except NilwattError as error:
+        print(f"output_stage.py: {error}", file=sys.stderr)
+        return 1
+    for length, level in least_level(points).items():
+        where = f"{level:g} V below VDD" if level is not None else "no level of the study"
+        print(f"{length:g} um pull-up: a gain of {GAIN_NEEDED:g} at every corner from {where}")
+    print(f"wrote {DOC}: {len(points)} ngspice runs, {cpu:.2f} core-minutes")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -76,7 +76,9 @@ its models.
 
 `make linearity` sweeps the ratio of the integrator's tail-less device M2 to
 its tailed device M1 at three corners and writes the HD3 of each into
-`doc/linearity.rst`, in a few seconds and outside CI.
+`doc/linearity.rst`, in a few seconds and outside CI. `make output-stage`
+does the same for the gain of the integrator's output branch against its
+level below VDD, into `doc/output_stage.rst`.
 
 The device tables in `data/devices` and their datasheet section
 `doc/devices.rst` come from the kit's models through `make characterise`,
