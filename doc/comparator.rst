@@ -276,7 +276,12 @@ and the row ``nilwatt:sizing:corner_windows`` keeps the item open.
 The hysteresis does not hold its window on mismatch at the two ends of the
 bias range. The load's Vth mismatch moves H by its own size there, where
 the boost is lost. The binding mismatch row stands in ``signoff/pending``
-with the figures of section 4.
+with the figures of section 4. Three further attempts on the extracted
+netlist are recorded with the row as out of reach. A load of half again
+the area leaves 3 of 60 samples outside, but it needs a wider pair, and
+the 10 mV delay at ss_cold_low and the input well current at ss_hot_low
+then miss their rows, so it was not kept. A smaller load ratio and a shorter pair each left
+more samples outside and took H below 5 mV at ss_cold_low.
 
 The comparator's offset reaches the modulator's input divided by the
 integrator's DC gain. With a quarter of the 2.5 mV offset target as its
