@@ -69,7 +69,21 @@ comparator's window the gain at 0.15 V below VDD is at most 11.6 at tt and
 plain pull-up, and either the output branch raises its resistance by other
 means or the comparator takes its inputs lower. That choice is open.
 
-5. Open items
+5. Source node
+--------------
+
+The transconductor's current must leave the input devices' drains into the
+output branch, whose nfet diode or mirror sets the drain level. The device
+tables of nfet_01v8_lvt put a diode that carries 5 nA in 80 um of width at
+4 um length at 0.283 V at ss, -20 C, and an input device needs 4 UT, 87 mV
+at -20 C, between source and drain. On the 0.40 V of ss_cold_low that leaves
+30 mV for a header that sets the source node below VDD. The replica loop of
+the source node therefore has almost no range at ss_cold_low, where it must
+sit near VDD, and the input common mode has to lie near VDD as the
+comparator's does, so that the source-to-well junctions stay within 0.1 V
+forward at ff_hot_high. That choice is open with the output level's.
+
+6. Open items
 -------------
 
 The output stage, the common-mode feedback, the replica loop of the source
