@@ -73,8 +73,9 @@ means or the comparator takes its inputs lower. That choice is open.
 --------------
 
 The transconductor's current must leave the input devices' drains into the
-output branch, whose nfet diode or mirror sets the drain level. The device
-tables of nfet_01v8_lvt put a diode that carries 5 nA in 80 um of width at
+output branch, whose nfet diode or mirror sets the drain level. The committed
+device tables of nfet_01v8_lvt, read through ``DeviceTables.vgs_for`` at a
+drain voltage of 0.1 V, put a diode that carries 5 nA in 80 um of width at
 4 um length at 0.283 V at ss, -20 C, and an input device needs 4 UT, 87 mV
 at -20 C, between source and drain. On the 0.40 V of ss_cold_low that leaves
 30 mV for a header that sets the source node below VDD. The replica loop of
