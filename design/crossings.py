@@ -11,12 +11,12 @@ import json
 import math
 import re
 import sys
-import textwrap
 from pathlib import Path
 
 from nilwatt import NilwattError
 from nilwatt.design import load_toml
 from nilwatt.netlist.render import write_atomic
+from nilwatt.study import paragraph
 
 ROOT    = Path(__file__).resolve().parent.parent
 CONFIG  = "signoff/adsm_crossings.toml"
@@ -204,12 +204,6 @@ def twin_of(corner, others, results):
 def netlist_words(netlists):
     words = {"layout": "the netlist that signoff extracted from the layout", "schematic": "the schematic"}
     return " and ".join(words.get(name, f"the {name} netlist") for name in sorted(netlists))
-
-
-def paragraph(*sentences):
-    """Lines of 79 characters at most, with no inline literal broken across two."""
-    text = re.sub(r"``[^`]+``", lambda match: match[0].replace(" ", "\0"), " ".join(sentences))
-    return [line.replace("\0", " ") for line in textwrap.wrap(text, 79, break_on_hyphens=False)] + [""]
 
 
 def document(bench, run, crossings, others, rows, results, units, narrow):

@@ -7,7 +7,6 @@
 
 import math
 import sys
-import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,9 +14,10 @@ import numpy as np
 
 from nilwatt import NilwattError
 from nilwatt.kit import load
-from nilwatt.netlist.render import environment, render, write_atomic
+from nilwatt.netlist.render import environment, render
 from nilwatt.sizing.comparator import corners_of
-from nilwatt.spice import Job, Pool
+from nilwatt.spice import Job
+from nilwatt.study import paragraph, run_jobs, study_main, write_document
 
 ROOT     = Path(__file__).resolve().parent.parent
 DECK     = Path("templates/study/linearity.sp.j2")
@@ -171,10 +171,6 @@ def measure(results) -> list:
 # Document
 # ----------------------------------------------------------------------------
 
-def paragraph(text) -> str:
-    return textwrap.fill(" ".join(text.split()), width=76)
-
-
 def document(points, cpu_minutes) -> str:
     best = null(points)
     rows = []
@@ -189,21 +185,21 @@ def document(points, cpu_minutes) -> str:
     designed = {name: next(p for p in points if p.corner == name and p.ratio == DESIGNED) for name in CORNERS}
     nulls = ", ".join(f"{best[name].ratio:g} at {name}" for name in CORNERS)
     worst = max(designed.values(), key=lambda point: point.hd3_db)
-    study = paragraph(f"""The study holds the outputs of the transconductor connection of the
+    study = "\n".join(paragraph(f"""The study holds the outputs of the transconductor connection of the
         integrator's datasheet at half of VDD and sweeps its differential input in DC,
         with the inputs {INPUT_BELOW:g} V below VDD and the sources on VDD. Each device
         is pfet_01v8_lvt, {WIDTH:g} um wide and {LENGTH:g} um long, M2 at the ratio of
         each row to it, and the servo holds {I1 * 1e9:g} nA in each tailed device at
         zero input. HD3 is read from the current along a sine of {AMPLITUDE * 1e3:g} mV,
         the middle of the amplitudes that the design point allows. Ideal sources bias
-        the study, so its figures place the null and do not stand for the drawn cell.""")
-    figures = paragraph(f"""The table below gives HD3 at each ratio of M2 to M1 and at each
+        the study, so its figures place the null and do not stand for the drawn cell.""")).rstrip()
+    figures = "\n".join(paragraph(f"""The table below gives HD3 at each ratio of M2 to M1 and at each
         corner. ``{COMMAND}`` made it in {len(points)} ngspice runs of
-        {cpu_minutes:.2f} core-minutes in all.""")
-    found = paragraph(f"""The least HD3 of the swept ratios falls at a ratio of {nulls}, where
+        {cpu_minutes:.2f} core-minutes in all.""")).rstrip()
+    found = "\n".join(paragraph(f"""The least HD3 of the swept ratios falls at a ratio of {nulls}, where
         the exponential law alone puts it at 1, with m = 1/3. At the designed ratio of
         {DESIGNED:g} the worst corner is {worst.corner} at {worst.hd3_db:.1f} dBc, and the
-        transconductance at tt is {abs(designed["tt"].gm_s) * 1e9:.1f} nS.""")
+        transconductance at tt is {abs(designed["tt"].gm_s) * 1e9:.1f} nS.""")).rstrip()
     return f""".. ===========================================================================
 .. linearity.rst    HD3 of the integrator's connection against m
 .. ===========================================================================
@@ -235,26 +231,19 @@ Linearity study of the integrator's connection
 """
 
 
+def run(root, workers=None) -> list:
+    """Every run of the study, and the lines to print once its document is written."""
+    planned = jobs(Path(root), load(KIT))
+    results, cpu = run_jobs(planned, workers)
+    points = measure(zip([key for key, _ in planned], results))
+    write_document(root, DOC, document(points, cpu))
+    lines = [f"{name}: least HD3 {point.hd3_db:.1f} dBc at a ratio of {point.ratio:g}, m = {point.m:.3f}"
+             for name, point in null(points).items()]
+    return lines + [f"wrote {DOC}: {len(points)} ngspice runs, {cpu:.2f} core-minutes"]
+
+
 def main(argv=None, root=ROOT, workers=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        print(f"linearity.py: takes no arguments, not {' '.join(argv)}", file=sys.stderr)
-        return 2
-    try:
-        kit = load(KIT)
-        planned = jobs(Path(root), kit)
-        with Pool(workers=workers) as pool:
-            results = pool.run([job for _, job in planned])
-        points = measure(zip([key for key, _ in planned], results))
-        cpu = sum(result.cpu_seconds for result in results) / 60
-        write_atomic({Path(root) / DOC: document(points, cpu)})
-    except NilwattError as error:
-        print(f"linearity.py: {error}", file=sys.stderr)
-        return 1
-    for name, point in null(points).items():
-        print(f"{name}: least HD3 {point.hd3_db:.1f} dBc at a ratio of {point.ratio:g}, m = {point.m:.3f}")
-    print(f"wrote {DOC}: {len(points)} ngspice runs, {cpu:.2f} core-minutes")
-    return 0
+    return study_main("linearity.py", argv, lambda: run(root, workers))
 
 
 if __name__ == "__main__":

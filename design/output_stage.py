@@ -7,15 +7,15 @@
 
 import math
 import sys
-import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
 from nilwatt import NilwattError
 from nilwatt.kit import load
-from nilwatt.netlist.render import environment, render, write_atomic
+from nilwatt.netlist.render import environment, render
 from nilwatt.sizing.comparator import corners_of
-from nilwatt.spice import Job, Pool
+from nilwatt.spice import Job
+from nilwatt.study import paragraph, run_jobs, study_main, write_document
 
 ROOT    = Path(__file__).resolve().parent.parent
 DECK    = Path("templates/study/output_stage.sp.j2")
@@ -103,10 +103,6 @@ def jobs(root, kit) -> list:
 # Document
 # ----------------------------------------------------------------------------
 
-def paragraph(text) -> str:
-    return textwrap.fill(" ".join(text.split()), width=76)
-
-
 def document(points, cpu_minutes) -> str:
     rows = []
     for below in BELOW:
@@ -123,18 +119,18 @@ def document(points, cpu_minutes) -> str:
                if level is not None]
     verdict = (f"Every corner reaches a gain of {GAIN_NEEDED:g} from " + " and from ".join(reached) + "."
                if reached else f"No level of the study reaches a gain of {GAIN_NEEDED:g} at every corner.")
-    study = paragraph(f"""The study holds the output of one side's branch at each depth below
+    study = "\n".join(paragraph(f"""The study holds the output of one side's branch at each depth below
         VDD, balances a pfet pull-up from VDD against an nfet mirror that carries
         {CURRENT * 1e9:g} nA, and reads the output resistance from two operating points
         5 mV apart. The devices are {WIDTH:g} um wide, the mirror {MIRROR_LENGTH:g} um
         long. The gain is that resistance times the {GM * 1e9:g} nS that the linearity
         study of the integrator's connection finds at tt. Ideal sources bias the study,
-        so its figures place the output level and do not stand for the drawn cell.""")
-    figures = paragraph(f"""The table below gives the DC gain at each depth below VDD and
+        so its figures place the output level and do not stand for the drawn cell.""")).rstrip()
+    figures = "\n".join(paragraph(f"""The table below gives the DC gain at each depth below VDD and
         pull-up length. ``{COMMAND}`` made it in {len(points)} ngspice runs of
-        {cpu_minutes:.2f} core-minutes in all.""")
-    found = paragraph(f"""{verdict} The comparator accepts its inputs from 0.05 to 0.15 V
-        below VDD, and the offset budget asks for a gain of at least {GAIN_NEEDED:g}.""")
+        {cpu_minutes:.2f} core-minutes in all.""")).rstrip()
+    found = "\n".join(paragraph(f"""{verdict} The comparator accepts its inputs from 0.05 to 0.15 V
+        below VDD, and the offset budget asks for a gain of at least {GAIN_NEEDED:g}.""")).rstrip()
     return f""".. ===========================================================================
 .. output_stage.rst    DC gain of the integrator's output branch near VDD
 .. ===========================================================================
@@ -166,28 +162,21 @@ Output level study of the integrator
 """
 
 
-def main(argv=None, root=ROOT, workers=None) -> int:
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        print(f"output_stage.py: takes no arguments, not {' '.join(argv)}", file=sys.stderr)
-        return 2
-    try:
-        kit = load(KIT)
-        planned = jobs(Path(root), kit)
-        with Pool(workers=workers) as pool:
-            results = pool.run([job for _, job in planned])
-        points = [Point(*key, resistance(result.values, result.log))
-                  for (key, _), result in zip(planned, results)]
-        cpu = sum(result.cpu_seconds for result in results) / 60
-        write_atomic({Path(root) / DOC: document(points, cpu)})
-    except NilwattError as error:
-        print(f"output_stage.py: {error}", file=sys.stderr)
-        return 1
+def run(root, workers=None) -> list:
+    """Every run of the study, and the lines to print once its document is written."""
+    planned = jobs(Path(root), load(KIT))
+    results, cpu = run_jobs(planned, workers)
+    points = [Point(*key, resistance(result.values, result.log)) for (key, _), result in zip(planned, results)]
+    write_document(root, DOC, document(points, cpu))
+    lines = []
     for length, level in least_level(points).items():
         where = f"{level:g} V below VDD" if level is not None else "no level of the study"
-        print(f"{length:g} um pull-up: a gain of {GAIN_NEEDED:g} at every corner from {where}")
-    print(f"wrote {DOC}: {len(points)} ngspice runs, {cpu:.2f} core-minutes")
-    return 0
+        lines.append(f"{length:g} um pull-up: a gain of {GAIN_NEEDED:g} at every corner from {where}")
+    return lines + [f"wrote {DOC}: {len(points)} ngspice runs, {cpu:.2f} core-minutes"]
+
+
+def main(argv=None, root=ROOT, workers=None) -> int:
+    return study_main("output_stage.py", argv, lambda: run(root, workers))
 
 
 if __name__ == "__main__":
