@@ -123,8 +123,8 @@ length given.
      - 0.42 x 1
      - 1 each
 
-The layout is 14320 um2, as ``nilwatt layout`` draws it and signoff
-measures it. Each input's well is the wells of ten parts, six of M15 on its side and
+The layout is 14320 um2, as ``nilwatt layout`` draws it and signoff measures
+it. Each input's well is the wells of ten parts, six of M15 on its side and
 two each of M16 and MU on the other, with the area and perimeter that
 ``design/cells/adsm_comparator.wells.spice`` records.
 
@@ -259,29 +259,32 @@ over them and the standard deviation of the offset.
 
 The bias does not follow IB at both ends of the corners. At ss_cold_low
 the servo gates sit 18 mV above ground, MKA and MKB leave saturation and
-the boost is lost, and at ff_hot_low and ff_hot_high they sit 11 mV below
-VDD, M21 is in triode and the pair carries about twice its current at tt.
-That is why H is least at ss_cold_low and greatest at the ff hot corners,
-and why the current there is 95 nA. The cause is the kit's pfet rather
-than the sizes. The device tables give pfet_01v8_lvt a current density at
-ss, -20 C and a VSG of 0.3 V that it exceeds more than a hundredfold at
-ff, 85 C and a VSG of 0.12 V, so no pair whose gate a servo drives between
-4 UT from ground and 4 UT from VDD carries one current at both corners. A
-pfet header on the pair's sources shares the same spread and cannot
-throttle the pair at ff_hot_high while it passes the pair at ss_cold_low,
-and the input common mode moves the pair by the body effect alone, within
-its 0.1 V window. ``nilwatt size`` prints the devices out of their window,
-and the row ``nilwatt:sizing:corner_windows`` keeps the item open.
+the boost is lost, and at ff_hot_low and ff_hot_high they sit about 10 mV
+below VDD, M21 is in triode and the pair carries about twice its current
+at tt by the window table of ``nilwatt size``. That is why H is least at
+ss_cold_low and greatest at the ff hot corners, and why the current there
+is 95 nA. The cause is the kit's pfet rather than the sizes. Read through
+``DeviceTables.with_well`` at 1 um length and 0.1 V forward, the committed
+tables give pfet_01v8_lvt 150 times the current density at ff, 85 C and a
+VSG of 0.125 V that they give at ss, -20 C and a VSG of 0.3 V, so no pair
+whose gate a servo drives between 4 UT from ground and 4 UT from VDD carries
+one current at both corners. A pfet header on the pair's sources, driven
+from ground to VDD, passes 1.7 times as much at ff, 85 C with its gate on
+VDD as at ss, -20 C with its gate on ground, by the same tables with no
+forward bias, so it cannot throttle the pair at ff_hot_high and pass it at
+ss_cold_low. The input common mode moves the pair by the body effect alone,
+within its 0.1 V window. ``nilwatt size`` prints the devices out of their
+window, and the row ``nilwatt:sizing:corner_windows`` keeps the item open.
 
 The hysteresis does not hold its window on mismatch at the two ends of the
 bias range. The load's Vth mismatch moves H by its own size there, where
 the boost is lost. The binding mismatch row stands in ``signoff/pending``
 with the figures of section 4. Three further attempts on the extracted
-netlist are recorded with the row as out of reach. A load of half again
-the area leaves 3 of 60 samples outside, but it needs a wider pair, and
-the 10 mV delay at ss_cold_low and the input well current at ss_hot_low
-then miss their rows, so it was not kept. A smaller load ratio and a shorter pair each left
-more samples outside and took H below 5 mV at ss_cold_low.
+netlist are recorded with the row as out of reach. A load of half again the
+area leaves 3 of 60 samples outside, but it needs a wider pair, and the
+10 mV delay at ss_cold_low and the input well current at ss_hot_low then
+miss their rows, so it was not kept. A smaller load ratio and a shorter
+pair each left more samples outside and took H below 5 mV at ss_cold_low.
 
 The comparator's offset reaches the modulator's input divided by the
 integrator's DC gain. With a quarter of the 2.5 mV offset target as its

@@ -53,8 +53,9 @@ pipe and the comparator cell, and the last by the equation engine.
        millivolts of VDD at ff_hot_high. Logic devices use L of 1 um.
      - Covered is the absence of a diode-set current, which the schematic
        shows, and the logic length. The bias over the corners is now
-       checked, and it misses at both ends. The row ``comparator_current`` now holds a
-       floor of 20 nA beside its ceiling, and the redesigned comparator
+       checked, and it misses at both ends. The row
+       ``comparator_current`` now holds a floor of 20 nA beside its
+       ceiling, and the redesigned comparator
        draws 32.5 nA at ss_cold_low and 95.0 nA at ff_hot_high against
        37.6 nA at tt in the signoff run of ``make test``. ``nilwatt size``
        checks each device's window at ss_cold_low and ff_hot_high and finds

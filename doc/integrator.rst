@@ -46,12 +46,12 @@ sized so.
 
 The derivation leaves out how n moves with the well's voltage, which is the
 origin of the gamma term of eq. 12. The linearity study of the integrator's
-connection holds the outputs at half of VDD, biases the connection with ideal sources and
-sweeps r at tt, ss_cold_low and ff_hot_high. It finds the least HD3 at a
-ratio of 0.75 (m = 0.364) at all three corners, and at least 69 dB below the
-fundamental at the designed ratio of 1, inside the -60 dBc that section 7.6
-of the architecture allows for THD. The figures and the command that made
-them are in that study's section 2.
+connection holds the outputs at half of VDD, biases the connection with
+ideal sources and sweeps r at tt, ss_cold_low and ff_hot_high. It finds the
+least HD3 at a ratio of 0.75 (m = 0.364) at all three corners, and at least
+69 dB below the fundamental at the designed ratio of 1, inside the -60 dBc
+that section 7.6 of the architecture allows for THD. The figures and the
+command that made them are in that study's section 2.
 
 4. Output level
 ---------------

@@ -97,12 +97,13 @@ holds. The table model reads H 1.8 times above the extracted cell at tt
 The first table sets each prediction at tt and ss_cold_low beside the
 signoff figure of the same corner. H and the supply current come from the
 rows ``comparator_hysteresis`` and ``comparator_current``, and the ngspice
-sigma of H is the sample standard deviation of the ``tt sample N`` values
-of ``comparator_hysteresis_mismatch``. No row judges the ramp delay
-alone, so it is read from the comparator bench's post-script log of the run
-at that corner, where it prints ``tau_ramp_us``. A missing or garbled report makes the column say not
-available with the reason. Where the report records a netlist other than
-the one in the tree, a note says that its figures may be of earlier sizes.
+sigma of H is the sample standard deviation of the ``tt sample N`` values of
+``comparator_hysteresis_mismatch``. No row judges the ramp delay alone, so
+it is read from the comparator bench's post-script log of the run at that
+corner, where it prints ``tau_ramp_us``. A missing or garbled report makes
+the column say not available with the reason. Where the report records a
+netlist other than the one in the tree, a note says that its figures may be
+of earlier sizes.
 
 The window table lists each device group with its |VDS|, its window verdict
 and its current beside the intended one. A device is in its window when
