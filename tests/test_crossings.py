@@ -2,22 +2,14 @@
 # test_crossings.py    crossing-corner table from signoff's words and figures
 # ============================================================================
 
-import importlib.util
 import json
 import shutil
 from pathlib import Path
 
 import pytest
+from design_scripts import script
 
-ROOT  = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases" / "crossings"
-
-
-def script(name):
-    spec = importlib.util.spec_from_file_location(f"design_{name}", ROOT / "design" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 crossings = script("crossings")

@@ -2,21 +2,11 @@
 # test_linearity.py    HD3 and null of the integrator linearity study
 # ============================================================================
 
-import importlib.util
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
-
-ROOT = Path(__file__).parents[1]
-
-
-def script(name):
-    spec = importlib.util.spec_from_file_location(f"design_{name}", ROOT / "design" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from design_scripts import script
 
 
 linearity = script("linearity")

@@ -2,20 +2,10 @@
 # test_output_stage.py    gain and least level of the output-branch study
 # ============================================================================
 
-import importlib.util
 import math
-from pathlib import Path
 
 import pytest
-
-ROOT = Path(__file__).parents[1]
-
-
-def script(name):
-    spec = importlib.util.spec_from_file_location(f"design_{name}", ROOT / "design" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from design_scripts import script
 
 
 stage = script("output_stage")
