@@ -27,7 +27,7 @@ COMMAND = "PYTHONPATH=src python3 design/output_stage.py"
 
 CORNERS  = ("tt", "ss_cold_low", "ff_hot_high")
 BELOW    = (0.05, 0.10, 0.15, 0.20, 0.25)
-PULL_UPS = (4.0, 8.0)
+PULL_UPS = (4.0, 8.0, 16.0, 20.0)
 
 # The branch carries what one side of the linearity study's connection
 # carries at its designed ratio, three devices of 5 nA, and takes that
@@ -37,6 +37,9 @@ MIRROR_LENGTH = 8.0
 CURRENT       = 15e-9
 GM            = 112.8e-9
 GAIN_NEEDED   = 15.0
+
+# the deepest level of the comparator's input window below VDD
+WINDOW_DEEPEST = 0.15
 
 
 class OutputStageError(NilwattError):
@@ -115,10 +118,22 @@ def document(points, cpu_minutes) -> str:
     table = "\n".join("   * - " + "\n     - ".join(cells) for cells in rows)
     heads = "\n".join(f"     - Gain at {name}" for name in CORNERS)
     levels = least_level(points)
-    reached = [f"{level:g} V below VDD with a pull-up {length:g} um long" for length, level in levels.items()
-               if level is not None]
-    verdict = (f"Every corner reaches a gain of {GAIN_NEEDED:g} from " + " and from ".join(reached) + "."
-               if reached else f"No level of the study reaches a gain of {GAIN_NEEDED:g} at every corner.")
+    reached = {}
+    for length, level in levels.items():
+        if level is not None:
+            reached.setdefault(level, []).append(f"{length:g}")
+    clauses = [f"from {level:g} V below VDD with a pull-up {' or '.join(lengths)} um long"
+               for level, lengths in sorted(reached.items())]
+    verdict = (f"Every corner reaches a gain of {GAIN_NEEDED:g} " + ", and ".join(clauses) + "."
+               if clauses else f"No level of the study reaches a gain of {GAIN_NEEDED:g} at every corner.")
+    inside = ""
+    settings = {(point.below, point.pull_up) for point in points if point.below <= WINDOW_DEEPEST}
+    if settings:
+        worst = {setting: min(point.gain for point in points if (point.below, point.pull_up) == setting)
+                 for setting in settings}
+        (below, length), gain = max(worst.items(), key=lambda item: (item[1], item[0]))
+        inside = (f" Inside the comparator's window the best gain that every corner reaches is {gain:.1f}, "
+                  f"{below:g} V below VDD with a pull-up {length:g} um long.")
     study = "\n".join(paragraph(f"""The study holds the output of one side's branch at each depth below
         VDD, balances a pfet pull-up from VDD against an nfet mirror that carries
         {CURRENT * 1e9:g} nA, and reads the output resistance from two operating points
@@ -129,8 +144,9 @@ def document(points, cpu_minutes) -> str:
     figures = "\n".join(paragraph(f"""The table below gives the DC gain at each depth below VDD and
         pull-up length. ``{COMMAND}`` made it in {len(points)} ngspice runs of
         {cpu_minutes:.2f} core-minutes in all.""")).rstrip()
-    found = "\n".join(paragraph(f"""{verdict} The comparator accepts its inputs from 0.05 to 0.15 V
-        below VDD, and the offset budget asks for a gain of at least {GAIN_NEEDED:g}.""")).rstrip()
+    found = "\n".join(paragraph(f"""{verdict} The comparator accepts its inputs from 0.05 to
+        {WINDOW_DEEPEST:g} V below VDD, and the offset budget asks for a gain of at least
+        {GAIN_NEEDED:g}.{inside}""")).rstrip()
     return f""".. ===========================================================================
 .. output_stage.rst    DC gain of the integrator's output branch near VDD
 .. ===========================================================================

@@ -63,11 +63,13 @@ of the integrator balances such a pull-up against an nfet mirror that
 carries one side's current and reads the gain that the connection's
 transconductance gives across it. It finds a DC gain of 15, the least that
 the offset budget asks for, at every corner only from 0.2 V below VDD with a
-pull-up 8 um long, and from 0.25 V with one 4 um long. Inside the
-comparator's window the gain at 0.15 V below VDD is at most 11.6 at tt and
-10.7 at ff_hot_high. So the window and the gain cannot both hold with a
-plain pull-up, and either the output branch raises its resistance by other
-means or the comparator takes its inputs lower. That choice is open.
+pull-up 8 um long or longer, and from 0.25 V with one 4 um long. Inside the
+comparator's window the best gain that every corner reaches is 10.7, 0.15 V
+below VDD with a pull-up 8 um long, and pull-ups of 16 and 20 um, the kit's
+longest, do not raise it, because the pull-up's own saturation sets the
+resistance there. So the window and the gain cannot both hold with a plain
+pull-up, and either the output branch raises its resistance by other means
+or the comparator takes its inputs lower. That choice is open.
 
 5. Source node
 --------------
