@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nilwatt import NilwattError
+from nilwatt import NilwattError, read_text
 from nilwatt.kit import load
 from nilwatt.netlist.render import environment, render
 from nilwatt.sizing.comparator import corners_of
@@ -75,12 +75,7 @@ def share(ratio) -> float:
 def read_sweep(path) -> tuple:
     """(vid, i(VOA) - i(VOB)) of one wrdata file of the DC sweep."""
     path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise LinearityError(f"{path} is missing") from None
-    except OSError as error:
-        raise LinearityError(f"cannot read {path}: {error.strerror}") from None
+    text = read_text(path, LinearityError)
 
     rows = []
     for number, line in enumerate(text.split("\n"), start=1):

@@ -2,7 +2,9 @@
 # test_study.py    shared steps of the study scripts
 # ============================================================================
 
-from nilwatt import NilwattError
+import pytest
+
+from nilwatt import NilwattError, read_text
 from nilwatt.study import paragraph, study_main
 
 
@@ -30,3 +32,13 @@ def test_study_main_fails_on_an_error(capsys):
         raise NilwattError("the sweep is missing")
     assert study_main("study.py", [], broken) == 1
     assert capsys.readouterr().err == "study.py: the sweep is missing\n"
+
+
+def test_read_text_names_a_missing_file_with_the_given_class(tmp_path):
+    class SweepError(NilwattError):
+        pass
+
+    with pytest.raises(SweepError, match="sweep.txt is missing"):
+        read_text(tmp_path / "sweep.txt", SweepError)
+    (tmp_path / "sweep.txt").write_text("0 1 2\n")
+    assert read_text(tmp_path / "sweep.txt") == "0 1 2\n"

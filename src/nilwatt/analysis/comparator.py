@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nilwatt import NilwattError
+from nilwatt import NilwattError, read_text
 
 COLUMNS    = ("time", "v(vid)", "v(outp)", "v(outn)", "v(vdd)", "i(vdd)", "i(vwp)", "i(vwn)")
 OVERDRIVES = (10, 30, 100, 300)
@@ -55,23 +55,13 @@ class Crossing:
 # Waveform files
 # ----------------------------------------------------------------------------
 
-def read_text(path: Path) -> str:
-    """The text of a file the bench wrote, or an error that names it."""
-    try:
-        return path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise ComparatorError(f"{path} is missing") from None
-    except OSError as error:
-        raise ComparatorError(f"cannot read {path}: {error.strerror}") from None
-
-
 def read_waveform(path) -> dict:
     """{vector: samples} of one wrdata file that runs from 0.
 
     Lines that start with # are skipped, so a case file can say where it came from.
     """
     path = Path(path)
-    text = read_text(path)
+    text = read_text(path, ComparatorError)
 
     lines = [(number, line.split()) for number, line in enumerate(text.split("\n"), start=1)
              if line.strip() and not line.startswith("#")]
@@ -129,7 +119,7 @@ def triangle_times(wave, source) -> tuple:
 def read_loop(path) -> tuple:
     """(IB in A, C1 in F) from the loop file, lines of 'ib_na = N' and 'c1_pf = N'."""
     path = Path(path)
-    text = read_text(path)
+    text = read_text(path, ComparatorError)
 
     values = {}
     for number, line in enumerate(text.split("\n"), start=1):
