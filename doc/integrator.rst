@@ -1,5 +1,5 @@
 .. ===========================================================================
-.. integrator.rst    datasheet section of the Gm-C integrator, first part
+.. integrator.rst    datasheet section of the Gm-C integrator
 .. ===========================================================================
 
 Gm-C integrator adsm_integrator
@@ -8,20 +8,73 @@ Gm-C integrator adsm_integrator
 1. Design
 ---------
 
-The integrator is not drawn yet. This section states the transconductor
-connection that it will use and how the ratio m of eq. 12 enters that
-connection, because the reference paper cites the transconductor without
-giving its topology.
+The integrator follows the reference paper's section III-A. A bulk-driven
+transconductor drives a folded output stage, each output carries C1, and a
+common-mode feedback loop holds both outputs inside the comparator's input
+window. The reference paper cites the transconductor without its topology,
+so sections 2 and 3 state the connection used here and how m of eq. 12
+enters it.
 
-Each side of the transconductor has three groups of pfet_01v8_lvt devices,
-all with the input on their n-wells and their sources on one node. M1A and
-M1B form a tailed pair. Their common gate G1 is held by a servo, in which two
-replicas of M1, one on each input, hold the sum of their currents at a copy
-of IB, so that M1A and M1B share a fixed total as a tailed pair does, with no
-tail device taking headroom from a 0.40 V supply. M3A and M3B, of M1's size,
-and M2A and M2B, of a ratio r of M1's W/L, are tail-less and sit on a gate
-that follows IB only slowly, so that each of them carries an exponential of
-its own input.
+Every input device is a pfet_01v8_lvt with its n-well on INP or INN, in a
+well of its own inside a closed p+ ring. Each side has three groups of the
+same W/L, all on the gate G3 of the diode M3R, whose well and source are on
+VDD and which carries the copy of IB that MK3 sinks. G3 absorbs most of the
+spread of the pfet's threshold over the corners, falling near ground at
+ss_cold_low and rising near VDD at the ff hot corners.
+
+The sources sit on two nodes that replica loops set below VDD. M1A and M1B
+have theirs on S1. Two replicas of M1, M1RA and M1RB, sit on S1 and G3 with
+their wells on INP and INN, and their summed drain current flows into the
+nfet diode MNY. MZY copies it into the pfet diode MPZY and MPY copies it
+onto the node Y against the sink MKY, a copy of IB. Y drives the gate and
+the well of the header MH1 from VDD to S1. When the replicas carry more than
+MKY's copy, Y rises, MH1 passes less and S1 falls, so the loop holds the
+replicas' sum. The replicas see the inputs as the pair does, so the pair's
+total current stays fixed as a tailed pair's would, with no tail device
+taking headroom from a 0.40 V supply. M2A, M2B, M3A and M3B have their
+sources on S, which the same kind of loop sets through the replica M3S,
+the copies MNX, MZX, MPZX and MPX, the sink MKX and the header MHS. M3S has
+its well on VDD and does not see the inputs, so M2 and M3 stay tail-less
+and each carries an exponential of its own input.
+
+The loops serve a second purpose. A pfet_01v8_lvt that carries a few nA
+needs a gate near ground at ss_cold_low and a gate above its source at the
+ff hot corners, and G3 cannot rise above VDD. M3R then runs with almost no
+voltage across it, and a saturated device on its gate would carry several
+times its current. The loops lower S and S1 there until the replicas carry
+their copies of IB, which holds the transconductor's current and keeps each
+source-to-well junction under 0.1 V forward. Each header has its gate and
+its well on one node, so that at ss_cold_low, with Y and X near ground and
+the well forward, it passes its current with a few mV across it, while at
+the ff hot corners, with the node near VDD, it can throttle the current.
+The two-stage copy from the replica to Y or X lets the node rise to VDD,
+which a replica's own drain, held below the source node, could not.
+
+The drain currents of each side meet an nfet diode, M4A at DA or M4B at DB.
+The bleed MBR, a twin of M3S on S and G3, sets a current in the diode MBD
+that MBA and MBB copy off DA and DB, so that a little under half of the
+transconductor's current reaches M4. M5A and M5B mirror that remainder onto
+the outputs OUTP and OUTN, and the pull-ups M6A and M6B source it. The
+signal current reaches the outputs whole while the output branch carries
+about half of the DC current, which doubles the output resistance and so
+the DC gain. MBR shares its gate and source node with M2 and M3, so the
+bleed follows their current over the corners.
+
+The common-mode feedback senses the outputs on the wells of M7A and M7B,
+which sit on S and G3 beside M3S and draw no current from the outputs but
+that of their junctions. Their summed current flows into the diode M8, M9
+copies it into the pfet diode M10, and M6A and M6B mirror M10. M10, M6A and
+M6B have their wells on their gate GP, as the headers do. Each sense device
+carries the current of M3S scaled by its width and by exp(k delta), where
+delta is the outputs' level below VDD and k = gmb/ID, since M3S's well is on
+VDD and both share the source node. The loop settles where the sense
+current equals the pull-up current, so delta is the logarithm of a ratio
+of copies of IB divided by k, which the corners move little.
+
+OUTP follows INP. A rise of INP lowers the current of side A, M5A sinks
+less and OUTP rises. Every branch current is a copy of IB through MIB and
+its copies MKY, MKX and MK3, and no current is set by a diode on a rail or
+a gate tied to a rail.
 
 2. How m enters the connection
 ------------------------------
@@ -37,9 +90,12 @@ x + (1 - 3m) x^3/24, and a sine of amplitude A gives
     HD3 = (1 - 3m) (k A)^2 / 96,
 
 which vanishes at m = 1/3, as eq. 12 does. The tail-less current of M2 and M3
-is (1 + r) times that of M1, so m = 1/(2 + r), the form of eq. 13. Equal
-aspect ratios of M1, M2 and M3, r = 1, give m = 1/3, and the integrator is
-sized so.
+is (1 + r) times that of M1 at equal current density, so m = 1/(2 + r), the
+form of eq. 13. M1, M2 and M3 have equal W/L, r = 1, and the copies of IB
+in MKY and MKX are chosen so that M1, M2 and M3 carry about equal currents
+with the inputs at their common mode, which gives m close to 1/3. M3S has
+its well on VDD and M2 and M3 theirs on the inputs, 0.05 V lower, so the
+ratio of their currents moves with k over the corners, and m with it.
 
 3. Linearity study
 ------------------
@@ -53,43 +109,89 @@ least HD3 at a ratio of 0.75 (m = 0.364) at all three corners, and at least
 that section 7.6 of the architecture allows for THD. The figures and the
 command that made them are in that study's section 2.
 
-4. Output level
----------------
+4. Interface and design point
+-----------------------------
 
-The comparator accepts its inputs between 0.05 and 0.15 V below VDD, so the
-integrator's outputs must sit there. A pull-up from VDD then has 0.05 to
-0.15 V across it, where its output resistance falls. The output level study
-of the integrator balances such a pull-up against an nfet mirror that
-carries one side's current and reads the gain that the connection's
-transconductance gives across it. It finds a DC gain of 15, the least that
-the offset budget asks for, at every corner only from 0.2 V below VDD with a
-pull-up 8 um long or longer, and from 0.25 V with one 4 um long. Inside the
-comparator's window the best gain that every corner reaches is 10.7, 0.15 V
-below VDD with a pull-up 8 um long, and pull-ups of 16 and 20 um, the kit's
-longest, do not raise it, because the pull-up's own saturation sets the
-resistance there. So the window and the gain cannot both hold with a plain
-pull-up, and either the output branch raises its resistance by other means
-or the comparator takes its inputs lower. That choice is open.
+The cell's ports are VDD, VSS, INP, INN, IB, OUTP and OUTN. IB takes the bias
+current into an nfet diode. The modulator's inputs sit 0.05 V below VDD, and
+the differential amplitude A at which u reaches 0.4 is 50 to 100 mV, so each
+input stays within 0.1 V below VDD and no source-to-well junction of the
+transconductor is more than 0.1 V forward. The common-mode feedback holds
+the outputs about 0.1 V below VDD, inside the comparator's window of 0.05
+to 0.15 V. Each output must carry C1, which the cell leaves out. The
+benches load each output with the kit's cap_mim_m3_1 of the planned size,
+158 um square for 50 pF.
 
-5. Source node
---------------
+5. Sizes
+--------
 
-The transconductor's current must leave the input devices' drains into the
-output branch, whose nfet diode or mirror sets the drain level. The committed
-device tables of nfet_01v8_lvt, read through ``DeviceTables.vgs_for`` at a
-drain voltage of 0.1 V, put a diode that carries 5 nA in 80 um of width at
-4 um length at 0.283 V at ss, -20 C, and an input device needs 4 UT, 87 mV
-at -20 C, between source and drain. On the 0.40 V of ss_cold_low that leaves
-30 mV for a header that sets the source node below VDD. The replica loop of
-the source node therefore has almost no range at ss_cold_low, where it must
-sit near VDD, and the input common mode has to lie near VDD as the
-comparator's does, so that the source-to-well junctions stay within 0.1 V
-forward at ff_hot_high. That choice is open with the output level's.
+The sizes below are the design point of ``design/adsm.toml``. Every device
+is drawn as fingers of the width and length given, shared out evenly over
+its parts. The transconductor and every pfet that copies its current take
+L of 3 um, which keeps the input wells small enough for their leakage at
+ff_hot_high, and the output stage's nfets and pull-ups L of 8 um, for
+their output resistance.
 
-6. Open items
--------------
+.. list-table::
+   :header-rows: 1
 
-The output stage, the common-mode feedback, the replica loop of the source
-node, the bias from IB, the sizes, the layout and every bench of the
-integrator's rows are not built. They stand in ``signoff/pending`` under the
-integrator's rows.
+   * - Devices
+     - Role
+     - W x L (um)
+     - Fingers
+   * - MIB
+     - IB input diode
+     - 1 x 4
+     - 4, in two parts
+   * - MKY, MKX, MK3
+     - copies of IB for the loops and G3
+     - 1 x 4
+     - 2, 1, 2
+   * - M3R
+     - gate reference G3
+     - 6 x 3
+     - 8
+   * - MH1, MHS
+     - headers of S1 and S
+     - 4 x 4
+     - 16, 30
+   * - M1RA, M1RB
+     - replicas of the tailed pair
+     - 6 x 3
+     - 6 each, in two parts
+   * - M3S
+     - replica of the tail-less devices
+     - 6 x 3
+     - 8, in two parts
+   * - MNY, MZY, MNX, MZX
+     - nfet copies of the loops
+     - 1 x 2
+     - 2 each, in two parts
+   * - MPZY, MPY, MPZX, MPX
+     - pfet copies of the loops
+     - 1 x 2
+     - 2 each, in two parts
+   * - M1, M2, M3 (A and B)
+     - transconductor
+     - 6 x 3
+     - 12 each, in two parts
+   * - MBR
+     - bleed replica
+     - 6 x 3
+     - 32
+   * - MBD, MBA, MBB
+     - bleed mirror
+     - 4 x 8
+     - 10 each, in two parts
+   * - M4, M5 (A and B), M8, M9
+     - output and feedback mirrors
+     - 4 x 8
+     - 10 each, in ten parts
+   * - M6A, M6B, M10
+     - pull-ups and their diode
+     - 2 x 8
+     - 16 each, in four parts
+   * - M7A, M7B
+     - common-mode sense
+     - 7.5 x 3
+     - 4 each, in two parts

@@ -214,6 +214,8 @@ def test_bench_without_a_view_does_not_render(tmp_path):
     (root / "design" / "cells").mkdir(parents=True)
     shutil.copy(ROOT / "design" / "adsm.toml", root / "design" / "adsm.toml")
     shutil.copy(ROOT / "design" / "cells" / "adsm_comparator.toml", root / "design" / "cells")
+    for name in ("adsm_integrator.toml", "adsm_integrator.wells.spice"):
+        shutil.copy(ROOT / "design" / "cells" / name, root / "design" / "cells")
     (root / "templates").symlink_to(ROOT / "templates")
     with pytest.raises(RenderError, match="adsm_comparator.wells.spice"):
         render_all(root, "design/adsm.toml")

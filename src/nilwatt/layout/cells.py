@@ -5,5 +5,9 @@
 # design/cells and returns the drawn cell.
 
 from .comparator import comparator
+from .integrator import integrator
 
-GENERATORS = {"adsm_comparator": comparator}
+GENERATORS = {
+    "adsm_comparator": comparator,
+    "adsm_integrator": integrator,
+}

@@ -154,6 +154,12 @@ def _active_gates(shapes, nets):
     for name, region in poly.items():
         found = [piece.bbox() for piece in (region & diffusion).merged().each()]
         gates[name] = sorted((box.left, box.bottom, box.right, box.top) for box in found)
+
+        # Dummies tied to the gate's own net, as where the gate is also the
+        # bulk, are the outermost gates of the row on each side.
+        ends = nets[name].get("dummies", 0)
+        if ends and nets[name].get("dummy") == nets[name]["g"]:
+            gates[name] = gates[name][ends:-ends]
     return gates
 
 
@@ -171,16 +177,17 @@ def from_design(design, cell):
                                f"arrays, not {declared!r}")
 
     # terminal nets and active gates of every transistor
-    nets = {}
+    nets, dummies = {}, {}
     for name, instance in sorted(design.virtual_instances.items()):
         if instance.cellname in TRANSISTORS:
             given = instance.params if isinstance(instance.params, dict) else {}
             nets[name] = {key: str(given[key]) if given.get(key) else "" for key in TERMINALS}
+            dummies[name] = {"dummies": int(given.get("dummies") or 0), "dummy": str(given.get("dummy") or "")}
     try:
         shapes = design_shapes(design)
     except LayoutError as error:
         raise LayoutCheckError(f"the cell cannot be flattened: {error}") from None
-    gates = _active_gates(shapes, nets)
+    gates = _active_gates(shapes, {name: {**nets[name], **dummies[name]} for name in nets})
     parts = {name: {**nets[name], "gates": [list(box) for box in gates.get(name, [])]} for name in nets}
 
     values = {

@@ -81,11 +81,28 @@ def _regions(design):
     return {net: region.merged() for net, region in regions.items()}
 
 
+def _driven_bulks(design):
+    """Bulk nets of the parts that the generator declared bulk-driven."""
+    params = design.params if isinstance(design.params, dict) else {}
+    declared = params.get(DECLARATION)
+    names = declared.get("bulk_driven") if isinstance(declared, dict) else None
+    if not isinstance(names, (list, tuple)):
+        return set()
+    found = set()
+    for name in names:
+        instance = design.virtual_instances.get(name)
+        given = getattr(instance, "params", None)
+        if isinstance(given, dict) and given.get("b"):
+            found.add(str(given["b"]))
+    return found
+
+
 def wells(design, supply=None):
     """{pin: Well} of each input pin that is an n-well, merged on its net.
 
     The supply's well is left out. It is the supply given, or else the one
-    that the generator declared for the ring and dummy check.
+    that the generator declared for the ring and dummy check. So is the well
+    of an inner net that a declared bulk-driven part has for its bulk.
     """
     if not isinstance(design, Design):
         raise WellError(f"expected a drawn cell, not {type(design).__name__}")
@@ -102,14 +119,17 @@ def wells(design, supply=None):
         if not a.interacting(b).is_empty():
             raise WellError(f"cell {design.name}: the n-wells of {net_a} and {net_b} touch or overlap")
 
-    # An n-well on an inner net would leak into no pin that a bench drives.
-    inner = sorted(net for net in regions if net != supply and net not in pins)
+    # A bench reaches no inner net, so the well of an inner net is left out
+    # where it is the bulk of a declared bulk-driven part, and refused
+    # otherwise.
+    tied = _driven_bulks(design)
+    inner = sorted(net for net in regions if net != supply and net not in pins and net not in tied)
     if inner:
         raise WellError(f"cell {design.name}: the n-wells of {', '.join(inner)} are on no pin")
 
     # nm2 and nm to um2 and um
     found = {net: Well(region.area() / 1e6, region.perimeter() / 1e3)
-             for net, region in sorted(regions.items()) if net != supply}
+             for net, region in sorted(regions.items()) if net != supply and net in pins}
     if not found:
         raise WellError(f"cell {design.name} has no n-well on an input pin, so no bulk-driven input")
     return found

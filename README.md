@@ -15,8 +15,9 @@ delta-sigma modulator of *A 0.3-V 37-nW 53-dB SNDR Asynchronous Delta-Sigma
 Modulator in 0.18-um CMOS* (Kulej, Khateb and Ferreira): a bulk-driven Gm-C
 integrator with its common-mode feedback, a tail-less hysteretic comparator
 and a switched-current 1-bit DAC in a loop, with a nanoampere reference
-beside it. The hysteretic comparator, `adsm_comparator`, is the first cell
-built; the parts not built yet are listed in `signoff/pending`.
+beside it. The hysteretic comparator, `adsm_comparator`, and the Gm-C
+integrator with its common-mode feedback, `adsm_integrator`, are built; the
+parts not built yet are listed in `signoff/pending`.
 
 ## 2. Tools
 
