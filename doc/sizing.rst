@@ -180,3 +180,104 @@ windows and the boost is lost. At ff_hot_high the pair carries more than
 the servo's current even at a |VGS| of zero, so GA rails at VDD, M20 and
 M21 leave their windows, and every branch but MIB, M21 and MK carries about
 twice its intended current.
+
+7. Integrator predictions
+-------------------------
+
+After the comparator, ``nilwatt size`` predicts the integrator from the
+same device tables and prints each prediction beside the figure of the
+signoff run. It sizes nothing in the integrator and writes nothing. The
+model takes the cell at zero input with side B mirroring side A. MIB sets
+the IB node, G3 is VDD less the |VGS| of the diode M3R, and the source
+nodes S and S1 are solved so that M3S and the replicas M1RA and M1RB carry
+the copies of IB that MKX and MKY sink. Every other pfet on G3 then carries
+the body table's current at its own |VGS| and well bias, the bleed takes
+the current of MBR off each drain node, and the common-mode level is the
+output voltage at which the two sense devices together carry the current
+of one pull-up. The body table holds the well bias from 0.2 V forward to
+0.4 V reverse at a |VDS| of 0.2 V. A node whose solution lies past either
+end of a table is held at that end and named, and the figures that depend
+on it are not to be trusted at that corner.
+
+The printed figures are the following.
+
+* Gm. The sum of gmb/ID times current over M1, M2 and M3 of one side, since
+  each loop holds its source node, times the mirror ratio of M5 to M4. It
+  is printed beside the target 0.8 IB/A and the row
+  ``integrator_gm_nominal``.
+* m. The current of M1 over that of M1, M2 and M3 together, against 1/3.
+* Branch currents. The transconductor, output branch and bleed of one side
+  and the sense current of both sides, with the supply split into the
+  integrator's share, judged against 12 to 16 IB, and the common-mode
+  feedback's share of sense devices and M10, judged against 4 IB. IB
+  itself is left out.
+* Common-mode loop. The loop's transconductance is k I_pullup, with k the
+  gmb/ID of M7, and its unity-gain frequency is that over 2 pi C1. The
+  poles at NC and GP are each the diode's gm, with gmb added for M10,
+  over a quarter of 8.5 fF/um2 times the gate area on the node, which
+  leaves out the wells on GP and the wiring. The settling time to 2 % is
+  that of a single pole, ln 50 over the unity-gain frequency in rad/s.
+* Offset sigma. Each matched pair's threshold spread, the fitted pair AV
+  over the square root of W L, is referred to the input and added in
+  quadrature. The input groups take gm over Gm, as the transconductor term
+  of eq. 29 does. The mirrors M4 and M5 and the bleed MBA and MBB take
+  (gm/ID) I over Gm, the mirrors twice in variance since each side has a
+  pair of its own. The pull-ups are left out.
+* Area. Each part is a row of its fingers and two dummies, gates and drawn
+  diffusions as the netlist's junctions give them, inside a ring of the
+  layout library's clearance and width. The routing is left out. Where
+  ``build/gds/adsm_integrator.gds`` exists its bounding box is printed
+  beside the estimate.
+
+The window table at ss_cold_low and ff_hot_high gives each device group's
+|VGS|, |VDS| and current. A device is in its window when |VDS| is 4 UT or
+more, and a device with a node at an end of a table is not judged.
+
+``nilwatt size --design design/adsm.toml --signoff /tmp/sizing_run`` on
+this tree printed the table below at tt. The run beside it is ``signoff sim
+signoff/adsm.toml integrator --corner tt --schematic --samples 0`` on the
+schematic netlist of the same sizes, which ran the integrator bench alone
+and drew no mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - nilwatt size
+     - ngspice
+   * - Gm
+     - 72.2 nS
+     - 68.1 nS
+   * - m
+     - 0.334
+     - no bench figure
+   * - common mode below VDD
+     - 0.125 V
+     - not run
+   * - supply current
+     - 52.9 nA
+     - not run
+   * - common-mode unity gain
+     - 103 Hz
+     - no bench figure
+   * - common-mode phase margin
+     - 89.1 degrees
+     - no bench figure
+   * - common-mode settling to 2 %
+     - 6.06 ms
+     - not run
+   * - offset sigma
+     - 1.82 mV
+     - not run
+   * - area
+     - 16100 um2
+     - not drawn
+
+Gm lies 6 % above ngspice and 10 % below its 80 nS target. The integrator's
+share of the supply is 8.98 IB, below its 12 to 16 IB, and the common-mode
+feedback's is 1.59 IB. At ss_cold_low the table puts G3 within 4 UT of
+ground, so MK3 and every pfet that G3 drives but M3R leave their window, and the
+gate-and-well diodes of the loops and of GP need more than the table's
+0.2 V of forward bias. At ff_hot_high the loops would hold S and S1 below
+G3, past the tables' lowest |VGS| of zero, so the figures printed there
+overstate the currents and Gm.

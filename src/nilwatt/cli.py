@@ -123,10 +123,13 @@ def compare(args, kit):
 
 def size(args, kit):
     from nilwatt.sizing.comparator import size as size_comparator
+    from nilwatt.sizing.integrator import size as size_integrator
 
     # Exit 2 on a missing table or design entry, apart from a load that the check finds changed.
     try:
-        return size_comparator(Path.cwd(), Path(args.design), Path(args.signoff), args.check)
+        status = size_comparator(Path.cwd(), Path(args.design), Path(args.signoff), args.check)
+        print()
+        return max(status, size_integrator(Path.cwd(), Path(args.design), Path(args.signoff)))
     except NilwattError as error:
         print(f"nilwatt: error: {error}", file=sys.stderr)
         return 2
@@ -173,7 +176,7 @@ def parser():
     one.add_argument("--workers", type=int, default=os.cpu_count() or 1, help="ngspice runs side by side")
     one.set_defaults(run=compare)
 
-    one = commands.add_parser("size", help="size the comparator's load from its targets, with predictions and windows")
+    one = commands.add_parser("size", help="size the comparator's load from its targets, and predict both cells beside ngspice")
     one.add_argument("--design", default=DESIGN, help=f"design point (default {DESIGN})")
     one.add_argument("--signoff", default=SIGNOFF_RUN, help=f"a finished signoff run (default {SIGNOFF_RUN})")
     one.add_argument("--check", action="store_true",

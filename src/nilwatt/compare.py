@@ -253,8 +253,20 @@ def signoff_values(folder: Path) -> dict:
     report_path, checks = report_checks(folder)
     if not isinstance(checks.get("spec"), dict):
         raise CompareError(f"{report_path} holds no spec check")
+    return spec_values(folder / "spec" / "values.csv")
 
-    values_path = folder / "spec" / "values.csv"
+
+def run_values(folder: Path) -> dict:
+    """{(row, corner): value} of a signoff run, or of a signoff sim folder, which writes no report."""
+    folder = Path(folder)
+    if (folder / "report.json").exists() or not (folder / "spec" / "values.csv").exists():
+        return signoff_values(folder)
+    return spec_values(folder / "spec" / "values.csv")
+
+
+def spec_values(values_path: Path) -> dict:
+    """{(row, where): value} of one values.csv, as signoff run and signoff sim write it."""
+    values_path = Path(values_path)
     try:
         with open(values_path, newline="") as stream:
             rows = list(csv.DictReader(stream))
@@ -273,8 +285,18 @@ def signoff_values(folder: Path) -> dict:
     return found
 
 
-def signoff_comparisons(values: dict, design: dict, hysteresis_mv: float = math.nan) -> list:
-    """Rows of the cell figures: nilwatt size's H, and rows that wait for cells and stay not available."""
+def signoff_sigma(values: dict, row: str, corner: str) -> float:
+    """signoff's sigma of a row's samples at one corner, or nan where the run drew none."""
+    found = [value for (name, where), value in values.items()
+             if name == row and where.startswith(f"{corner}, sigma of ")]
+    if len(found) > 1:
+        raise CompareError(f"the run has {len(found)} sigmas of {row} at {corner}")
+    return found[0] if found else math.nan
+
+
+def signoff_comparisons(values: dict, design: dict, hysteresis_mv: float = math.nan,
+                        integrator: tuple = (math.nan, math.nan)) -> list:
+    """Rows of the cell figures: nilwatt size's H and integrator, and rows that wait for cells."""
     point = design.get("point", {})
     h = values.get(("comparator_hysteresis", "tt"))
     quarter = values.get(("comparator_delay_ramp", "tt"))
@@ -285,9 +307,15 @@ def signoff_comparisons(values: dict, design: dict, hysteresis_mv: float = math.
     if None not in (h, quarter, ib, c1):
         tau = quarter * 1e-6 - h * 1e-3 * c1 * 1e-12 / (2 * ib * 1e-9)
         fc = period.centre_frequency(h * 1e-3, c1 * 1e-12, ib * 1e-9, tau) / 1e3
+    gm = values.get(("integrator_gm_nominal", "tt"), values.get(("integrator_gm", "tt"), math.nan))
     return [
         Comparison("hysteresis", "comparator H at tt", "nilwatt size", "signoff comparator bench", "mV",
                    hysteresis_mv, h if h is not None else math.nan),
+        Comparison("integrator_gm", "integrator Gm at tt", "nilwatt size", "signoff integrator bench", "nS",
+                   integrator[0], gm),
+        Comparison("integrator_offset_sigma", "integrator offset sigma at tt", "nilwatt size",
+                   "signoff integrator bench", "mV", integrator[1],
+                   signoff_sigma(values, "integrator_offset_mismatch", "tt")),
         Comparison("centre_frequency", "fc at tt", "eq. 7", "signoff idle bench", "kHz", fc, math.nan),
         Comparison("offset_sigma", "offset sigma", "eq. 29", "signoff offset bench", "mV"),
         Comparison("noise", "input-referred noise", "eqs. 21 and 22", "integrator noise bench", "uV rms"),
@@ -298,9 +326,10 @@ def signoff_comparisons(values: dict, design: dict, hysteresis_mv: float = math.
 # Command
 # ----------------------------------------------------------------------------
 
-ROWS = ("period_ideal", "period_lossy", "hd3_lossy", "snr_digital", "hysteresis", "centre_frequency",
-        "offset_sigma", "noise")
-SIGNOFF_ROWS = ("hysteresis", "centre_frequency", "offset_sigma", "noise")
+ROWS = ("period_ideal", "period_lossy", "hd3_lossy", "snr_digital", "hysteresis", "integrator_gm",
+        "integrator_offset_sigma", "centre_frequency", "offset_sigma", "noise")
+SIGNOFF_ROWS = ("hysteresis", "integrator_gm", "integrator_offset_sigma", "centre_frequency", "offset_sigma",
+                "noise")
 
 
 def listed(path: Path) -> set:
@@ -379,13 +408,18 @@ def compare(root: Path = Path("."), only=(), signoff_run: Path = SIGNOFF_RUN, pe
 
     comparisons = []
     if any(name in SIGNOFF_ROWS for name in names):
-        values = signoff_values(Path(root) / signoff_run)
+        values = run_values(Path(root) / signoff_run)
         design = load_design(Path(root) / design_path)
         hysteresis_mv = math.nan
         if "hysteresis" in names:
             from nilwatt.sizing.comparator import nominal_hysteresis
             hysteresis_mv = nominal_hysteresis(Path(root), design) * 1e3
-        comparisons += [one for one in signoff_comparisons(values, design, hysteresis_mv) if one.name in names]
+        integrator = (math.nan, math.nan)
+        if {"integrator_gm", "integrator_offset_sigma"} & set(names):
+            from nilwatt.sizing.integrator import nominal_figures
+            integrator = nominal_figures(Path(root), design)
+        comparisons += [one for one in signoff_comparisons(values, design, hysteresis_mv, integrator)
+                        if one.name in names]
     with Pool(workers=workers) as pool:
         found, runs, seconds = loop_comparisons(names, Path(root), pool)
     comparisons += found

@@ -160,20 +160,20 @@ class Size:
         return self.width * self.l
 
 
-def sizes_of(design: dict) -> dict:
-    """{size key: Size} of [comparator.sizes]."""
-    table = design.get("comparator", {}).get("sizes")
+def sizes_of(design: dict, cell: str = "comparator") -> dict:
+    """{size key: Size} of the cell's [CELL.sizes]."""
+    table = design.get(cell, {}).get("sizes")
     if not isinstance(table, dict) or not table:
-        raise SizingError("the design point has no [comparator.sizes]")
+        raise SizingError(f"the design point has no [{cell}.sizes]")
     found = {}
     for key, entry in table.items():
         try:
             size = Size(float(entry["w"]), float(entry["l"]), entry["nf"], entry.get("parts", 1))
         except (KeyError, TypeError, ValueError, AttributeError):
-            raise SizingError(f"[comparator.sizes] {key} is not w, l, nf and parts") from None
+            raise SizingError(f"[{cell}.sizes] {key} is not w, l, nf and parts") from None
         if not (size.w > 0 and size.l > 0) or not all(isinstance(count, int) and count > 0
                                                       for count in (size.nf, size.parts)):
-            raise SizingError(f"[comparator.sizes] {key} needs positive w and l and whole nf and parts")
+            raise SizingError(f"[{cell}.sizes] {key} needs positive w and l and whole nf and parts")
         found[key] = size
     return found
 
