@@ -11,6 +11,7 @@ import pytest
 
 from nilwatt.design import CELLS, load_cell, load_design
 from nilwatt.layout import parts
+from nilwatt.layout.assemble import AXIS
 from nilwatt.layout import comparator as comparator_layout
 from nilwatt.layout.comparator import comparator
 from nilwatt.layout.checks import DECLARATION
@@ -186,7 +187,7 @@ def test_unringed_rows_start_their_diffusion_at_one_height(drawn, table, cell_ta
     _, planned, _ = comparator_layout.plan(table, cell_table)
     assert len(rows) == sum(1 for row in planned
                             if any(placed[name].params.get("well") != "own"
-                                   for name in row if name != comparator_layout.AXIS))
+                                   for name in row if name != AXIS))
     assert all(len(edges) == 1 for edges in rows.values())
 
 

@@ -2,8 +2,8 @@
 # comparator.py    layout of the hysteretic comparator adsm_comparator
 # ============================================================================
 
-from .assemble import AXIS, assemble
-from .parts import GROUND, SUPPLY, common_centroid, drawn_parts
+from .assemble import assemble
+from .parts import GROUND, SUPPLY, plan_cell
 from .checks import DECLARATION
 
 # Every device takes its gate strap on the source side of its diffusion, so
@@ -66,35 +66,7 @@ FIRST = ["DA", "DB", "OA", "OB", "OUTN", "OUTP", "GA", "GB", "NA", "NB", "PA", "
 
 def plan(design, table):
     """Devices, rows and the ring and dummy declaration of the comparator."""
-    parts = drawn_parts(design, table, "comparator", GATE_SIDE)
-    names = {name: [device["name"] for device in devices] for name, devices in parts.items()}
-    arrays = {array: common_centroid([(device, names[device]) for device in members], rows)
-              for array, (members, rows) in ARRAYS.items()}
-    rows = []
-    for row in ROWS:
-        placed = []
-        for entry in row:
-            if isinstance(entry, tuple):
-                placed += arrays[entry[0]][entry[1]]
-            elif entry == AXIS:
-                placed.append(AXIS)
-            else:
-                placed += names[entry]
-        rows.append(placed)
-    devices = [device for devices in parts.values() for device in devices]
-
-    # every part of a matched array ends in a dummy finger on each side
-    matched = {name for array in arrays.values() for row in array for name in row}
-    for device in devices:
-        if device["name"] in matched:
-            device["dummies"] = 1
-
-    declared = {
-        "supply":      SUPPLY,
-        "bulk_driven": [device["name"] for device in devices if device.get("ring")],
-        "arrays":      list(arrays.values()),
-    }
-    return devices, rows, declared
+    return plan_cell(design, table, "comparator", GATE_SIDE, ARRAYS, ROWS)
 
 
 def comparator(design, table):

@@ -4,7 +4,7 @@
 
 from .assemble import assemble
 from .checks import DECLARATION
-from .parts import GROUND, SUPPLY, common_centroid, drawn_parts
+from .parts import GROUND, SUPPLY, plan_cell
 
 # Every device takes its gate strap on the source side of its diffusion, as
 # in the comparator, so that no long gate runs beside a drain strap of DA,
@@ -16,8 +16,8 @@ GATE_SIDE = "source"
 # ----------------------------------------------------------------------------
 # Matched arrays as drawn, one for each matched group of the cell table: the
 # devices whose parts take turns along the rows, and the count of rows. The
-# mirror's ten parts a device go one to a row and the transconductor's four
-# in four rows, which keeps the cell about as wide as tall.
+# mirror's ten parts a device go one to a row and the transconductor's two
+# in two rows.
 
 ARRAYS = {
     "bias":    (("MIB", "MKY", "MKX", "MK3"), 1),
@@ -72,33 +72,7 @@ FIRST = ["DA", "DB", "OUTP", "OUTN", "NC", "GP", "G3", "BL", "S", "S1"]
 
 def plan(design, table):
     """Devices, rows and the ring and dummy declaration of the integrator."""
-    parts = drawn_parts(design, table, "integrator", GATE_SIDE)
-    names = {name: [device["name"] for device in devices] for name, devices in parts.items()}
-    arrays = {array: common_centroid([(device, names[device]) for device in members], rows)
-              for array, (members, rows) in ARRAYS.items()}
-    rows = []
-    for row in ROWS:
-        placed = []
-        for entry in row:
-            if isinstance(entry, tuple):
-                placed += arrays[entry[0]][entry[1]]
-            else:
-                placed += names[entry]
-        rows.append(placed)
-    devices = [device for devices in parts.values() for device in devices]
-
-    # every part of a matched array ends in a dummy finger on each side
-    matched = {name for array in arrays.values() for row in array for name in row}
-    for device in devices:
-        if device["name"] in matched:
-            device["dummies"] = 1
-
-    declared = {
-        "supply":      SUPPLY,
-        "bulk_driven": [device["name"] for device in devices if device.get("ring")],
-        "arrays":      list(arrays.values()),
-    }
-    return devices, rows, declared
+    return plan_cell(design, table, "integrator", GATE_SIDE, ARRAYS, ROWS)
 
 
 def integrator(design, table):

@@ -124,3 +124,44 @@ def drawn_parts(design, table, block, gate_side):
                 device["well"] = "supply"
             found[name].append(device)
     return found
+
+
+# ----------------------------------------------------------------------------
+# Plan of a cell
+# ----------------------------------------------------------------------------
+
+def plan_cell(design, table, block, gate_side, arrays, layout_rows):
+    """Devices, rows and the ring and dummy declaration of a cell.
+
+    arrays maps each matched array to its devices, in the order their parts
+    take turns, and its count of rows. Each of layout_rows lists, from the
+    left, (array, k) for row k of an array, a device's name for all its
+    parts, or a marker that the assembler reads, which passes through.
+    """
+    parts = drawn_parts(design, table, block, gate_side)
+    names = {name: [device["name"] for device in devices] for name, devices in parts.items()}
+    drawn = {array: common_centroid([(device, names[device]) for device in members], rows)
+             for array, (members, rows) in arrays.items()}
+    rows = []
+    for row in layout_rows:
+        placed = []
+        for entry in row:
+            if isinstance(entry, tuple):
+                placed += drawn[entry[0]][entry[1]]
+            else:
+                placed += names.get(entry, [entry])
+        rows.append(placed)
+    devices = [device for devices in parts.values() for device in devices]
+
+    # every part of a matched array ends in a dummy finger on each side
+    matched = {name for array in drawn.values() for row in array for name in row}
+    for device in devices:
+        if device["name"] in matched:
+            device["dummies"] = 1
+
+    declared = {
+        "supply":      SUPPLY,
+        "bulk_driven": [device["name"] for device in devices if device.get("ring")],
+        "arrays":      list(drawn.values()),
+    }
+    return devices, rows, declared
