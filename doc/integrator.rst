@@ -114,13 +114,14 @@ command that made them are in that study's section 2.
 
 The cell's ports are VDD, VSS, INP, INN, IB, OUTP and OUTN. IB takes the bias
 current into an nfet diode. The modulator's inputs sit 0.05 V below VDD, and
-the differential amplitude A at which u reaches 0.4 is 50 to 100 mV, so each
-input stays within 0.1 V below VDD and no source-to-well junction of the
-transconductor is more than 0.1 V forward. The common-mode feedback holds
-the outputs about 0.1 V below VDD, inside the comparator's window of 0.05
-to 0.15 V. Each output must carry C1, which the cell leaves out. The
-benches load each output with the kit's cap_mim_m3_1 of the planned size,
-158 um square for 50 pF.
+the differential amplitude A at which u reaches 0.4 is 50 mV at the design
+point, so each input stays within 0.075 V below VDD. The loops hold S and
+S1 at or below VDD, so no source-to-well junction of the transconductor is
+more than 0.1 V forward. The common-mode feedback holds the outputs about
+0.125 V below VDD, inside the comparator's window of 0.05 to 0.15 V, and the
+gain is measured with the outputs held there. Each output must carry C1,
+which the cell leaves out. The benches load each output with the kit's
+cap_mim_m3_1 of the planned size, 158 um square for 50 pF.
 
 5. Sizes
 --------
@@ -181,7 +182,7 @@ their output resistance.
      - 32
    * - MBD, MBA, MBB
      - bleed mirror
-     - 4 x 8
+     - 8 x 8
      - 10 each, in two parts
    * - M4, M5 (A and B), M8, M9
      - output and feedback mirrors
@@ -195,3 +196,123 @@ their output resistance.
      - common-mode sense
      - 7.5 x 3
      - 4 each, in two parts
+
+6. Figures
+----------
+
+The figures below come from ``signoff sim signoff/adsm.toml integrator
+integrator_cm --samples 0`` at the nine corners on the extracted netlist of
+this design point, the runs that ``signoff run`` makes for its rows. The
+gain is Gm times the differential output resistance with the outputs held
+0.125 V below VDD, the well current is that into INP at plus A, and the
+common mode is that of the free outputs on C1. Every row of the integrator
+holds at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gm (nS)
+     - Gain
+     - Well (pA)
+     - Common mode below VDD (V)
+     - Supply (nA)
+     - Settling (ms)
+   * - tt
+     - 62.4
+     - 23.5
+     - 9.4
+     - 0.114
+     - 47.6
+     - 6.1
+   * - ss_cold_low
+     - 74.6
+     - 25.1
+     - 3.0
+     - 0.137
+     - 53.1
+     - 8.1
+   * - ss_cold_high
+     - 74.7
+     - 27.3
+     - 12.3
+     - 0.121
+     - 49.5
+     - 7.7
+   * - ss_hot_low
+     - 53.1
+     - 18.4
+     - 27.2
+     - 0.117
+     - 46.2
+     - 6.7
+   * - ss_hot_high
+     - 54.3
+     - 19.2
+     - 36.6
+     - 0.115
+     - 46.0
+     - 6.6
+   * - ff_cold_low
+     - 69.9
+     - 23.8
+     - 5.3
+     - 0.118
+     - 49.9
+     - 5.9
+   * - ff_cold_high
+     - 71.7
+     - 25.2
+     - 14.2
+     - 0.115
+     - 48.6
+     - 5.8
+   * - ff_hot_low
+     - 83.4
+     - 15.1
+     - 31.8
+     - 0.080
+     - 72.6
+     - 2.6
+   * - ff_hot_high
+     - 88.2
+     - 15.8
+     - 40.6
+     - 0.082
+     - 74.4
+     - 2.6
+
+Gm at tt gives A = 0.8 IB/Gm = 64 mV. The change of Gm from zero input to
+plus or minus A stays within 1.12 % at every corner, largest at the ff hot
+corners. The common-mode step shows no overshoot at any corner. Twenty
+fixed-seed mismatch samples on the same netlist give an input offset of
+2.19 mV sigma at tt and 2.25 mV at ss_cold_low, the corner that ``nilwatt
+size`` predicts worst.
+
+The gain has the least margin at the ff hot corners. There the pull-up M6
+carries its current with 0.125 V across it at 85 C, about 4 UT, where its
+own saturation sets the output resistance, and the bleed cannot take more
+of the current without moving Gm past its row at plus and minus A. The
+common-mode feedback puts the outputs 0.08 V below VDD there, lower than
+the level at which the gain is measured, so the gain in the loop is lower
+than the figure above.
+
+At the crossing corners, ``signoff sim signoff/adsm_crossings.toml
+integrator integrator_cm --samples 0`` on the extracted netlist finds Gm
+of 203 nS and a gain of 13.6 at fs_hot_high, where the fast pfet leaves the
+headers no range to hold the current, and a change of Gm at A of 1.24 % at
+sf_cold_low and -1.47 % at sf_hot_high. The common mode stays between 0.058
+and 0.140 V below VDD there. These misses stand in ``signoff/pending``.
+
+7. Limits of the benches
+------------------------
+
+The wells of the headers, of the loops' pfet copies and of the pull-ups lie
+on inner nets, X, Y, ZX, ZY and GP. The benches place the kit's n-well
+diode only on pins, so these wells carry the capacitance that extraction
+gives and no junction current. At ss_cold_low the headers' wells sit near
+ground with their sources on VDD, 0.35 V forward, where the models give a
+few pA of junction current. The models carry no parasitic bipolar device,
+so the current that such a forward junction would send into the substrate
+is not simulated either. The noise and HD3 benches of the integrator, and
+the m sweep on the drawn cell, are not built yet.

@@ -233,11 +233,11 @@ The window table at ss_cold_low and ff_hot_high gives each device group's
 |VGS|, |VDS| and current. A device is in its window when |VDS| is 4 UT or
 more, and a device with a node at an end of a table is not judged.
 
-``nilwatt size --design design/adsm.toml --signoff /tmp/sizing_run`` on
-this tree printed the table below at tt. The run beside it is ``signoff sim
-signoff/adsm.toml integrator --corner tt --schematic --samples 0`` on the
-schematic netlist of the same sizes, which ran the integrator bench alone
-and drew no mismatch samples.
+``nilwatt size --design design/adsm.toml`` on this design point printed
+the predictions below at tt. The ngspice figures beside them come from
+``signoff sim signoff/adsm.toml integrator integrator_cm --samples 0`` on
+the extracted netlist, and the offset from the same bench on twenty
+fixed-seed mismatch samples. The drawn area is that of the written GDS.
 
 .. list-table::
    :header-rows: 1
@@ -246,38 +246,44 @@ and drew no mismatch samples.
      - nilwatt size
      - ngspice
    * - Gm
-     - 72.2 nS
-     - 68.1 nS
+     - 64.9 nS
+     - 62.4 nS
    * - m
-     - 0.334
+     - 0.309
      - no bench figure
    * - common mode below VDD
-     - 0.125 V
-     - not run
+     - 0.085 V
+     - 0.114 V
    * - supply current
-     - 52.9 nA
-     - not run
+     - 47.3 nA
+     - 47.6 nA
    * - common-mode unity gain
-     - 103 Hz
+     - 79.2 Hz
      - no bench figure
    * - common-mode phase margin
      - 89.1 degrees
      - no bench figure
    * - common-mode settling to 2 %
-     - 6.06 ms
-     - not run
+     - 7.86 ms
+     - 6.07 ms
    * - offset sigma
-     - 1.82 mV
-     - not run
+     - 2.04 mV
+     - 2.19 mV
    * - area
-     - 16100 um2
-     - not drawn
+     - 21900 um2
+     - 54800 um2 drawn
 
-Gm lies 6 % above ngspice and 10 % below its 80 nS target. The integrator's
-share of the supply is 8.98 IB, below its 12 to 16 IB, and the common-mode
-feedback's is 1.59 IB. At ss_cold_low the table puts G3 within 4 UT of
-ground, so MK3 and every pfet that G3 drives but M3R leave their window, and the
-gate-and-well diodes of the loops and of GP need more than the table's
-0.2 V of forward bias. At ff_hot_high the loops would hold S and S1 below
-G3, past the tables' lowest |VGS| of zero, so the figures printed there
-overstate the currents and Gm.
+Gm lies 4 % above ngspice and 19 % below the 80 nS that 0.8 IB/A gives at
+A of 50 mV, so A at u = 0.4 is 64 mV at tt, inside its 50 to 100 mV. The
+model places the common mode 29 mV higher than ngspice, within its factor
+of 1.5. The integrator's share of the supply is 8.22 IB, below the 12 to 16
+IB that section 7.6 of the architecture allots, since the design reaches
+its Gm with a bleed that halves the output branch's current, and the
+command marks it out of that range. The common-mode feedback's share is
+1.24 IB. At ss_cold_low the table puts G3 within 4 UT of ground, so MK3
+and the pfets on G3 but M3R leave their window, and the gate-and-well
+diodes of the loops and of GP need more than the table's 0.2 V of forward
+bias. At ff_hot_high the loops would hold S and S1 below G3, past the
+tables' lowest |VGS| of zero, so the figures printed there overstate the
+currents and Gm. The routing, which the area estimate leaves out, takes
+more than half of the drawn cell.
