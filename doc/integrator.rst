@@ -52,13 +52,15 @@ which a replica's own drain, held below the source node, could not.
 
 The drain currents of each side meet an nfet diode, M4A at DA or M4B at DB.
 The bleed MBR, a twin of M3S on S and G3, sets a current in the diode MBD
-that MBA and MBB copy off DA and DB, so that a little under half of the
-transconductor's current reaches M4. M5A and M5B mirror that remainder onto
-the outputs OUTP and OUTN, and the pull-ups M6A and M6B source it. The
-signal current reaches the outputs whole while the output branch carries
-about half of the DC current, which doubles the output resistance and so
-the DC gain. MBR shares its gate and source node with M2 and M3, so the
-bleed follows their current over the corners.
+that MBA and MBB copy off DA and DB, so that about 40 % of the
+transconductor's current reaches M4 at tt. M5A and M5B mirror that
+remainder onto the outputs OUTP and OUTN, and the pull-ups M6A and M6B
+source it. The signal current reaches the outputs whole while the output
+branch carries only that share of the DC current, which raises the output
+resistance and so the DC gain by its inverse. The bleed is limited by the
+change of Gm at plus and minus A, which grows once M4 carries too little
+current at the ff hot corners. MBR shares its gate and source node with M2
+and M3, so the bleed follows their current over the corners.
 
 The common-mode feedback senses the outputs on the wells of M7A and M7B,
 which sit on S and G3 beside M3S and draw no current from the outputs but

@@ -70,8 +70,10 @@ the budget or the comparison fails.
 targets in `design/adsm.toml`, writes its finger counts back there, and
 prints its predictions of H, the spread of H, the ramp delay and the supply
 current beside the figures of signoff's last run, with a window table of
-every device at ss_cold_low and ff_hot_high. `doc/sizing.rst` describes
-its models.
+every device at ss_cold_low and ff_hot_high. It then prints the
+integrator's Gm, m, branch currents, common-mode loop, offset sigma and
+area beside the same run, with the integrator's window table.
+`doc/sizing.rst` describes its models.
 
     make size
 
