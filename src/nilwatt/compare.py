@@ -285,13 +285,19 @@ def spec_values(values_path: Path) -> dict:
     return found
 
 
-def signoff_sigma(values: dict, row: str, corner: str) -> float:
-    """signoff's sigma of a row's samples at one corner, or nan where the run drew none."""
-    found = [value for (name, where), value in values.items()
+def signoff_sample(values: dict, row: str, corner: str):
+    """(where, value) of signoff's sigma of a row's samples at one corner, or None where the run drew none."""
+    found = [(where, value) for (name, where), value in values.items()
              if name == row and where.startswith(f"{corner}, sigma of ")]
     if len(found) > 1:
         raise CompareError(f"the run has {len(found)} sigmas of {row} at {corner}")
-    return found[0] if found else math.nan
+    return found[0] if found else None
+
+
+def signoff_sigma(values: dict, row: str, corner: str) -> float:
+    """signoff's sigma of a row's samples at one corner, or nan where the run drew none."""
+    found = signoff_sample(values, row, corner)
+    return found[1] if found else math.nan
 
 
 def signoff_comparisons(values: dict, design: dict, hysteresis_mv: float = math.nan,

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from nilwatt import NilwattError
-from nilwatt.compare import run_values
+from nilwatt.compare import CompareError, run_values, signoff_sample
 from nilwatt.design import CELLS, load_cell, load_design
 from nilwatt.devices.lookup import DeviceTables, pair_av
 from nilwatt.devices.tables import FOLDER
@@ -518,13 +518,13 @@ def predict(model: Integrator, corner_name: str) -> Prediction:
 
 def sample_sigma(values: dict, row: str, corner: str) -> Figure:
     """signoff's sigma of a row's samples at one corner, or the words that say why there is none."""
-    found = [(where, value) for (name, where), value in values.items()
-             if name == row and where.startswith(f"{corner}, sigma of ")]
-    if len(found) == 1:
-        where, value = found[0]
-        return Figure(value, where.split(", ", 1)[1])
+    try:
+        found = signoff_sample(values, row, corner)
+    except CompareError as error:
+        raise SizingError(str(error)) from None
     if found:
-        raise SizingError(f"the run has {len(found)} sigmas of {row} at {corner}")
+        where, value = found
+        return Figure(value, where.split(", ", 1)[1])
     return Figure(reason=f"not run: the run has no samples of {row} at {corner}")
 
 
