@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from nilwatt import NilwattError, read_text
+from nilwatt import NilwattError
+from nilwatt.files import read_text
 from nilwatt.kit import load
 from nilwatt.netlist.render import environment, render
 from nilwatt.sizing.comparator import corners_of

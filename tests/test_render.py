@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from nilwatt.netlist.render import RenderError, emit, write_atomic
+from nilwatt.files import write_atomic
+from nilwatt.netlist.render import RenderError, emit
 
 CASES  = Path(__file__).parent / "cases"
 DESIGN = "design/probe.toml"

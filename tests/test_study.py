@@ -4,7 +4,8 @@
 
 import pytest
 
-from nilwatt import NilwattError, read_text
+from nilwatt import NilwattError
+from nilwatt.files import read_text
 from nilwatt.study import paragraph, study_main
 
 

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from nilwatt import NilwattError
+from nilwatt.files import read_text
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES  = ("typ", "low", "high")
@@ -100,10 +101,7 @@ def load(name: str) -> Kit:
 
 def _section(path: Path, name: str):
     """Cards of one library section with whole paths and nested sections written out."""
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise KitError(f"cannot read {path}: {error.strerror}") from None
+    text = read_text(path, KitError)
     found = re.search(rf"^\.lib\s+{re.escape(name)}[ \t]*$(.*?)^\.endl", text, re.S | re.M | re.I)
     if not found:
         raise KitError(f"{path} has no section {name}")

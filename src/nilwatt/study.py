@@ -8,7 +8,7 @@ import textwrap
 from pathlib import Path
 
 from nilwatt import NilwattError
-from nilwatt.netlist.render import write_atomic
+from nilwatt.files import write_atomic
 from nilwatt.spice import Pool
 
 

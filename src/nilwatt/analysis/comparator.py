@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from nilwatt import NilwattError, read_text
+from nilwatt import NilwattError
+from nilwatt.files import read_text
 
 COLUMNS    = ("time", "v(vid)", "v(outp)", "v(outn)", "v(vdd)", "i(vdd)", "i(vwp)", "i(vwn)")
 OVERDRIVES = (10, 30, 100, 300)

@@ -18,6 +18,7 @@ from nilwatt.devices.plots import draw
 from nilwatt.devices.sweeps import (MISMATCH_CURRENT, Point, gate_sweeps, mismatch_deck, pair_sweep, table_deck,
                                     well_sweep, well_values)
 from nilwatt.devices.tables import FOLDER, KEYS, file_name, read_table, row_key, write_table
+from nilwatt.files import read_text
 from nilwatt.spice import NUMBER, Job, Pool
 
 RUN_FOLDER   = Path("build/characterise")
@@ -59,10 +60,7 @@ def plan(names=None, processes=PROCESSES, temps=TEMPERATURES, short=False) -> li
 def kit_mismatch(kit, key: str) -> float:
     """A mismatch parameter of the kit's global model file, in V um."""
     path = kit.root / "libs.tech" / "combined" / "continuous" / "models_global.spice"
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as error:
-        raise DeviceError(f"cannot read {path}: {error.strerror}") from None
+    text = read_text(path, DeviceError)
     found = re.search(rf"^\+?\s*{re.escape(key)}\s*=\s*({NUMBER})", text, re.M)
     if not found:
         raise DeviceError(f"{path} does not set {key}")

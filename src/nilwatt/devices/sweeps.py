@@ -9,6 +9,7 @@ import numpy as np
 
 from nilwatt.devices import (DRAIN_VOLTAGES, GATE_START, GATE_STEP, GATE_STOP, MISMATCH_PAIRS, SATURATED_VDS,
                              TABLE_STRIDE, WELL_START, WELL_STEP, WELL_STOP, Device, DeviceError)
+from nilwatt.files import read_text
 
 QUANTITIES = ("id", "gm", "gds", "gmbs")
 
@@ -109,12 +110,7 @@ def read_columns(path: Path, names: list, rows: int) -> np.ndarray:
     the sweep's, or a value that is no finite number raises.
     """
     path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise DeviceError(f"{path} is missing; ngspice wrote no sweep") from None
-    except OSError as error:
-        raise DeviceError(f"cannot read {path}: {error.strerror}") from None
+    text = read_text(path, DeviceError, "ngspice wrote no sweep")
     lines = [line for line in text.split("\n") if line.strip()]
     if not lines:
         raise DeviceError(f"{path} is empty")

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 from laygo2.object.database import Design
 
-from ..netlist.render import write_atomic
+from ..files import read_text, write_atomic
 from .gds import design_shapes
 from .technology import LayoutError
 
@@ -243,8 +243,9 @@ def read_declaration(path):
     path = Path(path)
     if not path.is_file():
         raise LayoutCheckError(f"no declaration at {path.as_posix()}")
+    text = read_text(path, LayoutCheckError, strict=True)
     try:
-        values = json.loads(path.read_text(), object_pairs_hook=_unique)
-    except (UnicodeDecodeError, json.JSONDecodeError) as error:
+        values = json.loads(text, object_pairs_hook=_unique)
+    except json.JSONDecodeError as error:
         raise LayoutCheckError(f"the declaration {path.name} is not JSON ({error})") from None
     return validated(values)

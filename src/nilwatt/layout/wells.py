@@ -12,7 +12,7 @@ import klayout.db as kdb
 import numpy as np
 from laygo2.object.database import Design
 
-from ..netlist.render import write_atomic
+from ..files import read_text, write_atomic
 from ..spice import NUMBER
 from .checks import DECLARATION
 from .gds import design_shapes
@@ -190,14 +190,7 @@ def write_well_views(cells, folder):
 def read_wells(path):
     """{pin: Well} of a well view; any line that is not a comment or an entry is an error."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise WellError(f"the well view {path} is missing") from None
-    except OSError as error:
-        raise WellError(f"cannot read the well view {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise WellError(f"the well view {path} is not UTF-8 text") from None
+    text = read_text(path, WellError, strict=True)
 
     # generator line
     lines = text.split("\n")

@@ -2,13 +2,13 @@
 # render.py    templates to cell netlists and bench decks
 # ============================================================================
 
-import os
 from pathlib import Path
 
 import jinja2
 
 from nilwatt import NilwattError
 from nilwatt.design import CELLS, load_cell, load_design
+from nilwatt.files import write_atomic
 
 # template folder, template suffix, output folder, output suffix
 KINDS = (
@@ -117,24 +117,5 @@ def _shown(root, path):
 # Writing
 # ----------------------------------------------------------------------------
 
-def write_atomic(texts: dict) -> list:
-    """Write every file beside its place first, then move each in, so a failure leaves no half-written output."""
-    staged = []
-    try:
-        for path, text in texts.items():
-            path = Path(path)
-            path.parent.mkdir(parents=True, exist_ok=True)
-            temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-            staged.append((temporary, path))
-            temporary.write_text(text)
-    except OSError as error:
-        for temporary, _ in staged:
-            temporary.unlink(missing_ok=True)
-        raise RenderError(f"cannot write {error.filename}: {error.strerror}") from None
-    for temporary, path in staged:
-        os.replace(temporary, path)
-    return [path for _, path in staged]
-
-
 def emit(root, design_path) -> list:
-    return write_atomic(render_all(root, design_path))
+    return write_atomic(render_all(root, design_path), RenderError)
