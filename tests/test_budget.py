@@ -1,5 +1,5 @@
 # ============================================================================
-# test_budget.py    core-minutes of a finished sign-off run
+# test_budget.py    runs and data rows of a sign-off run against their allocation
 # ============================================================================
 
 import json
@@ -8,20 +8,45 @@ from pathlib import Path
 
 import pytest
 
-from nilwatt.budget import BudgetError, cpu_seconds, report, tally
+from nilwatt.budget import BudgetError, cpu_seconds, data_rows, read_allocation, report, tally
+from nilwatt.cli import main
+from nilwatt.results import ResultsError, read_report
 
-CASES = Path(__file__).parent / "cases" / "budget"
+CASES     = Path(__file__).parent / "cases" / "budget"
+CLEAN_LOG = "faults/clean-66a8f1f9.log"
 
 
 @pytest.fixture
 def run(tmp_path):
     folder = tmp_path / "adsm"
     shutil.copytree(CASES / "run", folder)
+    for name in ("budget.toml", "pending"):
+        shutil.copy(CASES / name, tmp_path / name)
     return folder
 
 
-def minutes(lines):
-    return {(line.kind, line.name): line.minutes for line in lines}
+def judged(run):
+    """(printed lines, within) of the run against the allocation and open items beside it."""
+    text, within = report(run, run.parent / "budget.toml", run.parent / "pending")
+    return text.split("\n"), within
+
+
+def breaches(run):
+    lines, within = judged(run)
+    found = [line.removeprefix("  FAIL ") for line in lines if line.startswith("  FAIL ")]
+    assert within is not found
+    return found
+
+
+def counts(run):
+    found = tally(run, read_report(run)[1], read_allocation(run.parent / "budget.toml"))[0]
+    return {(count.group, count.name): (count.runs, count.rows) for count in found}
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
 
 
 def edit_check(run, name, **fields):
@@ -35,47 +60,62 @@ def edit_check(run, name, **fields):
     path.write_text(json.dumps(written))
 
 
-def command_fault(run, name, text):
-    folder = run / "faults" / name
-    folder.mkdir()
-    (folder / "command.log").write_text(text)
-    return folder
-
-
-CLEAN_LOG = "clean-66a8f1f9.log"
+def add_run(run, place, log="run/spec/idle/tt/run.log"):
+    (run / place).mkdir(parents=True)
+    shutil.copy(CASES / log, run / place / "run.log")
 
 
 # ----------------------------------------------------------------------------
-# Tally
+# Counts
 # ----------------------------------------------------------------------------
 
-def test_just_under_budget(run):
-    lines, total = tally(run)
-    assert total == pytest.approx(99.99)
-    assert report(run)[1] is True
-
-    found = minutes(lines)
-    assert found[("bench", "probe")] == pytest.approx(3163.6 / 60)
-    assert found[("bench", "idle")] == pytest.approx(1581.8 / 60)
-    assert found[("fault", "hysteresis_ratio")] == pytest.approx(900.0 / 60)
-
-    # ngspice time above the wall time counts for spec, wall time above it for faults
-    assert found[("check", "spec")] == pytest.approx(4745.4 / 60)
-    assert found[("check", "faults")] == pytest.approx(1200.0 / 60)
+def test_within_allocation(run):
+    lines, within = judged(run)
+    assert within is True and lines[-1] == "  within the allocation"
+    assert "  planned 104.0 core-minutes, above 100, listed as nilwatt:budget:planned" in lines
+    assert "  measured 99.99 core-minutes, a figure that gates nothing" in lines
+    assert [line.split()[:3] for line in lines if "offset" in line] == [["reserved", "offset", "-"]]
+    assert counts(run) == {("bench", "idle"): (1, 2001), ("bench", "probe"): (2, 2001),
+                           ("fault", "eq11_factor"): (12, None), ("fault", "hysteresis_ratio"): (1, 2001),
+                           ("clean", "eq11_factor"): (12, None)}
 
 
-def test_just_past_budget(run):
-    shutil.copy(CASES / "report_over.json", run / "report.json")
-    text, within = report(run)
+def test_doubled_times_pass(run):
+    shutil.copy(CASES / "report_doubled.json", run / "report.json")
+    lines, within = judged(run)
+    assert within is True
+    assert "  measured 121.80 core-minutes, a figure that gates nothing" in lines
+
+
+def test_run_without_time_fails(run):
+    shutil.copy(CASES / "no_cpu.log", run / "spec" / "probe" / "tt" / "run.log")
+    lines, within = judged(run)
     assert within is False
-    assert text.split("\n")[-1].split()[1:] == ["100.01", "of", "100", "core-minutes,", "over", "budget"]
+    assert [line.endswith("  1 run printed no time") for line in lines if " probe " in line] == [True]
+    assert breaches(run) == [f"{run}/spec/probe/tt/run.log prints no 'Total CPU time' or 'Total elapsed time' line"]
 
 
-def test_spec_wall_time_above_ngspice_time(run):
-    edit_check(run, "spec", seconds=6000.0)
-    found = minutes(tally(run)[0])
-    assert found[("bench", "probe")] == pytest.approx(3163.6 / 60)
-    assert found[("check", "spec")] == pytest.approx(100.0)
+def test_one_run_more_than_allocated(run):
+    add_run(run, "spec/probe/ff_hot_high")
+    assert breaches(run) == ["bench probe ran 3 runs, 2 allocated"]
+
+
+def test_one_fault_run_more_than_allocated(run):
+    add_run(run, "faults/hysteresis_ratio/run/spec/idle/tt")
+    assert breaches(run) == ["fault hysteresis_ratio ran 2 runs, 1 allocated"]
+
+
+def test_one_data_row_more_than_allocated(run):
+    edit(run / "spec" / "idle" / "tt" / "run.log", "Data Rows : 2001", "Data Rows : 2002")
+    assert breaches(run) == [f"{run}/spec/idle/tt/run.log has 2002 data rows, 2001 allocated to bench idle"]
+
+
+@pytest.mark.parametrize("rows", [(2002, 5), (5, 2002)])
+def test_largest_data_rows_in_either_order(run, rows):
+    log = run / "faults" / "hysteresis_ratio" / "run" / "spec" / "idle" / "ss_cold_low" / "run.log"
+    log.write_text("".join(f"No. of Data Rows : {count}\n" for count in rows) + "Total CPU time (seconds) = 9.0\n")
+    assert data_rows(log) == 2002
+    assert breaches(run) == [f"{log} has 2002 data rows, 2001 allocated to bench idle"]
 
 
 def test_largest_cpu_line_in_either_order():
@@ -84,39 +124,123 @@ def test_largest_cpu_line_in_either_order():
     assert cpu_seconds(fault / "spec" / "idle" / "ss_cold_low" / "run.log") == 900.0
 
 
+def test_unallocated_bench(run):
+    add_run(run, "spec/tone/tt")
+    assert breaches(run) == ["bench tone ran 1 run and has no allocation"]
+
+
+def test_unallocated_bench_of_a_fault(run):
+    add_run(run, "faults/hysteresis_ratio/run/spec/tone/tt")
+    edit(run.parent / "budget.toml", "runs    = 1\nminutes = 10", "runs    = 2\nminutes = 10")
+    assert breaches(run) == ["fault hysteresis_ratio ran bench tone, which has no allocation"]
+
+
+def test_unallocated_fault(run):
+    shutil.copytree(run / "faults" / "eq11_factor", run / "faults" / "c1_cut")
+    assert breaches(run) == ["fault c1_cut ran 12 runs and has no allocation"]
+    assert counts(run)[("clean", "eq11_factor")] == (12, None)
+
+
+def test_run_log_without_data_rows(run):
+    shutil.copy(CASES / "no_rows.log", run / "spec" / "probe" / "tt" / "run.log")
+    assert breaches(run) == [f"{run}/spec/probe/tt/run.log prints no 'No. of Data Rows' line"]
+
+
+def test_garbled_data_rows_line(run):
+    edit(run / "spec" / "probe" / "tt" / "run.log", "Data Rows : 2001", "Data Rows : 2,001")
+    with pytest.raises(BudgetError, match=r"probe/tt/run\.log prints a data rows line that is not 'No. of Data Rows : N'"):
+        judged(run)
+
+
+def test_run_folder_without_log(run):
+    (run / "spec" / "probe" / "ff_hot_high").mkdir()
+    with pytest.raises(BudgetError, match="ff_hot_high has no run.log"):
+        judged(run)
+
+
+def test_command_line(run, capsys):
+    argv = ["budget", str(run), "--allocation", str(run.parent / "budget.toml"), "--pending", str(run.parent / "pending")]
+    assert main(argv) == 0
+    add_run(run, "spec/probe/ff_hot_high")
+    assert main(argv) == 1
+    assert capsys.readouterr().out.strip().endswith("1 breach of the allocation")
+
+
+# ----------------------------------------------------------------------------
+# Planned total
+# ----------------------------------------------------------------------------
+
+def test_planned_over_limit_unlisted(run):
+    edit(run.parent / "pending", "nilwatt:budget:planned", "# nilwatt:budget:planned")
+    assert breaches(run) == [f"the allocation plans 104.0 core-minutes, above 100, and {run.parent}/pending "
+                             "does not list nilwatt:budget:planned"]
+
+
+def test_planned_within_limit_listed_is_stale(run):
+    edit(run.parent / "budget.toml", "minutes = 60", "minutes = 56")
+    assert breaches(run) == [f"{run.parent}/pending lists nilwatt:budget:planned, but the allocation plans "
+                             "100.0 core-minutes, within 100"]
+
+
+def test_planned_within_limit_unlisted(run):
+    edit(run.parent / "budget.toml", "minutes = 60", "minutes = 56")
+    edit(run.parent / "pending", "nilwatt:budget:planned", "# nilwatt:budget:planned")
+    assert breaches(run) == []
+
+
+def test_unknown_budget_row(run):
+    (run.parent / "pending").write_text((CASES / "pending").read_text() + "nilwatt:budget:minutes  a row of no check.\n")
+    assert breaches(run) == [f"{run.parent}/pending lists nilwatt:budget:minutes, which the budget does not judge"]
+
+
 # ----------------------------------------------------------------------------
 # Missing and garbled inputs
 # ----------------------------------------------------------------------------
 
 def test_missing_report(run):
     (run / "report.json").unlink()
-    with pytest.raises(BudgetError, match="report.json is missing"):
-        tally(run)
+    with pytest.raises(ResultsError, match="report.json is missing"):
+        judged(run)
 
 
-def test_garbled_report(run):
-    shutil.copy(CASES / "report_garbled.json", run / "report.json")
-    with pytest.raises(BudgetError, match="not a readable JSON report"):
-        tally(run)
+@pytest.mark.parametrize("text, error", [("{\"checks\": {\"spec\": ", "is not JSON"), ("[]", "is not a signoff report")])
+def test_garbled_report(run, text, error):
+    (run / "report.json").write_text(text)
+    with pytest.raises(ResultsError, match=error):
+        judged(run)
 
 
 def test_check_without_seconds(run):
     shutil.copy(CASES / "report_no_seconds.json", run / "report.json")
-    with pytest.raises(BudgetError, match="check spec has no seconds"):
-        tally(run)
+    with pytest.raises(ResultsError, match="check spec has no seconds"):
+        judged(run)
 
 
-def test_run_log_without_cpu_line(run):
-    (run / "spec" / "probe" / "ff_hot_high").mkdir()
-    shutil.copy(CASES / "no_cpu.log", run / "spec" / "probe" / "ff_hot_high" / "run.log")
-    with pytest.raises(BudgetError, match=r"ff_hot_high/run\.log has no 'Total CPU time'"):
-        tally(run)
+def test_missing_allocation(run):
+    (run.parent / "budget.toml").unlink()
+    with pytest.raises(BudgetError, match="budget.toml is missing"):
+        judged(run)
 
 
-def test_run_folder_without_log(run):
-    (run / "spec" / "probe" / "ff_hot_high").mkdir()
-    with pytest.raises(BudgetError, match="ff_hot_high has no run.log"):
-        tally(run)
+@pytest.mark.parametrize("old, new, error", [
+    ("[bench.idle]", "[bench.idle", "is not TOML"),
+    ("[reserved.offset]", "[planned.offset]", "has the table planned"),
+    ("rows    = 2001\nminutes = 10", "minutes = 10", "bench.idle needs minutes, rows, runs and nothing else"),
+    ("runs    = 720", "runs    = 720\nrows    = 60", "reserved.offset needs minutes, runs and nothing else"),
+    ("runs    = 2\n", "runs    = 2.5\n", "bench.probe: runs is not a whole number"),
+    ("rows    = 2001\nminutes = 10", "rows    = true\nminutes = 10", "bench.idle: rows is not a whole number"),
+    ("minutes = 60", "minutes = -60", "reserved.offset: minutes is not a number"),
+])
+def test_garbled_allocation(run, old, new, error):
+    edit(run.parent / "budget.toml", old, new)
+    with pytest.raises(BudgetError, match=error):
+        judged(run)
+
+
+def test_missing_pending(run):
+    (run.parent / "pending").unlink()
+    with pytest.raises(ResultsError, match="pending is missing"):
+        judged(run)
 
 
 # ----------------------------------------------------------------------------
@@ -126,53 +250,53 @@ def test_run_folder_without_log(run):
 def test_spec_check_without_folder(run):
     shutil.rmtree(run / "spec")
     with pytest.raises(BudgetError, match=r"report\.json names check spec but there is no .*adsm/spec$"):
-        tally(run)
+        judged(run)
 
 
 def test_spec_folder_without_check(run):
     edit_check(run, "spec")
     with pytest.raises(BudgetError, match=r"adsm/spec exists but .*report\.json has no spec check"):
-        tally(run)
+        judged(run)
 
 
 def test_faults_check_without_folder(run):
     shutil.rmtree(run / "faults")
     with pytest.raises(BudgetError, match=r"report\.json names check faults but there is no .*adsm/faults$"):
-        tally(run)
+        judged(run)
 
 
 def test_faults_folder_without_check(run):
     edit_check(run, "faults")
     with pytest.raises(BudgetError, match=r"adsm/faults exists but .*report\.json has no faults check"):
-        tally(run)
+        judged(run)
 
 
 def test_check_not_run_needs_no_folder(run):
     edit_check(run, "spec", status="n/a")
     shutil.rmtree(run / "spec")
-    lines, total = tally(run)
-    assert [line.name for line in lines if line.kind == "bench"] == []
-    assert minutes(lines)[("check", "spec")] == pytest.approx(2400.0 / 60)
-    assert total == pytest.approx((0.6 + 53.4 + 2400.0 + 1200.0) / 60)
+    lines, within = judged(run)
+    assert within is True
+    assert "  measured 60.90 core-minutes, a figure that gates nothing" in lines
+    assert [line.split()[:3] for line in lines if line.startswith("  bench")] == [["bench", "probe", "-"],
+                                                                                ["bench", "idle", "-"]]
 
 
 def test_check_not_run_with_folder(run):
     edit_check(run, "spec", status="n/a")
     with pytest.raises(BudgetError, match=r"adsm/spec exists but .*report\.json marks check spec n/a"):
-        tally(run)
+        judged(run)
 
 
 def test_ngspice_log_outside_checks(run):
-    (run / "drc").mkdir()
-    shutil.copy(CASES / "run" / "spec" / "idle" / "tt" / "run.log", run / "drc" / "run.log")
-    with pytest.raises(BudgetError, match=r"drc/run\.log prints ngspice time that no check of .*report\.json counts"):
-        tally(run)
+    add_run(run, "drc")
+    with pytest.raises(BudgetError, match=r"drc/run\.log shows ngspice runs that no check of .*report\.json counts"):
+        judged(run)
 
 
 def test_cost_line_outside_command_log(run):
     (run / "faults" / "hysteresis_ratio" / "build.log").write_text("compare: 3 ngspice runs, 0.50 core-minutes\n")
-    with pytest.raises(BudgetError, match=r"hysteresis_ratio/build\.log prints ngspice time that no check"):
-        tally(run)
+    with pytest.raises(BudgetError, match=r"hysteresis_ratio/build\.log shows ngspice runs that no check"):
+        judged(run)
 
 
 # ----------------------------------------------------------------------------
@@ -182,7 +306,7 @@ def test_cost_line_outside_command_log(run):
 def test_bench_without_runs(run):
     (run / "spec" / "tone").mkdir()
     with pytest.raises(BudgetError, match=r"adsm/spec/tone holds no run folders"):
-        tally(run)
+        judged(run)
 
 
 def test_spec_without_benches(run):
@@ -190,7 +314,7 @@ def test_spec_without_benches(run):
         shutil.rmtree(run / "spec" / bench)
     (run / "spec" / "values.csv").write_text("name,value\n")
     with pytest.raises(BudgetError, match=r"adsm/spec holds no bench folders"):
-        tally(run)
+        judged(run)
 
 
 @pytest.mark.parametrize("left", ["patch.log", "run/report.json"])
@@ -199,32 +323,26 @@ def test_fault_without_runs_or_command(run, left):
     (fault / left).parent.mkdir(parents=True)
     (fault / left).write_text("{}\n")
     with pytest.raises(BudgetError, match=r"faults/offset_sign has neither runs under run/spec nor a command\.log"):
-        tally(run)
+        judged(run)
 
 
 def test_fault_bench_without_runs(run):
     (run / "faults" / "hysteresis_ratio" / "run" / "spec" / "probe").mkdir()
     with pytest.raises(BudgetError, match=r"hysteresis_ratio/run/spec/probe holds no run folders"):
-        tally(run)
-
-
-def test_fault_spec_without_benches(run):
-    (run / "faults" / "offset_sign" / "run" / "spec").mkdir(parents=True)
-    with pytest.raises(BudgetError, match=r"offset_sign/run/spec holds no bench folders"):
-        tally(run)
+        judged(run)
 
 
 def test_fault_with_runs_and_command(run):
     (run / "faults" / "hysteresis_ratio" / "command.log").write_text("compare: 12 ngspice runs, 1.23 core-minutes\n")
     with pytest.raises(BudgetError, match=r"hysteresis_ratio holds both runs under run/spec and a command\.log"):
-        tally(run)
+        judged(run)
 
 
 def test_faults_folder_without_faults(run):
-    shutil.rmtree(run / "faults" / "hysteresis_ratio")
-    (run / "faults" / CLEAN_LOG).write_text("compare: 12 ngspice runs, 1.50 core-minutes\n")
+    for fault in ("hysteresis_ratio", "eq11_factor"):
+        shutil.rmtree(run / "faults" / fault)
     with pytest.raises(BudgetError, match=r"adsm/faults holds no fault folders"):
-        tally(run)
+        judged(run)
 
 
 # ----------------------------------------------------------------------------
@@ -232,40 +350,23 @@ def test_faults_folder_without_faults(run):
 # ----------------------------------------------------------------------------
 
 def test_command_fault_counts_printed_cost(run):
-    command_fault(run, "eq11_factor", "hd3_lossy FAIL: eq. 11 -65.46 dBc\ncompare: 12 ngspice runs, 30.00 core-minutes\n")
-    (run / "faults" / CLEAN_LOG).write_text("hd3_lossy pass: eq. 11 -71.48 dBc\ncompare: 12 ngspice runs, 1.50 core-minutes\n")
-    lines, total = tally(run)
-
-    found = minutes(lines)
-    assert found[("fault", "eq11_factor")] == pytest.approx(30.0)
-    assert found[("clean", "clean-66a8f1f9")] == pytest.approx(1.5)
-    assert [line.runs for line in lines if line.name == "eq11_factor"] == [12]
-
-    # ngspice time above the wall time counts for faults too
-    assert found[("check", "faults")] == pytest.approx(900.0 / 60 + 31.5)
-    assert total == pytest.approx((0.6 + 53.4 + 4745.4 + 900.0) / 60 + 31.5)
-
-    text, within = report(run)
-    assert within is False
-    assert [line.split()[-1] for line in text.split("\n") if "eq11_factor" in line] == ["command"]
+    log = run / "faults" / "eq11_factor" / "command.log"
+    log.write_text(log.read_text() + "compare: 1 ngspice runs, 0.10 core-minutes\n")
+    assert breaches(run) == ["fault eq11_factor ran 13 runs, 12 allocated"]
 
 
-def test_command_fault_without_cost_counts_wall_time(run):
-    shutil.rmtree(run / "faults" / "hysteresis_ratio")
-    command_fault(run, "eq11_factor", "hd3_lossy FAIL: eq. 11 -65.46 dBc, behavioural loop -72.20 dBc\n")
-    (run / "faults" / CLEAN_LOG).write_text("hd3_lossy pass: eq. 11 -71.48 dBc, behavioural loop -72.20 dBc\n")
-    lines, total = tally(run)
+@pytest.mark.parametrize("log", ["faults/eq11_factor/command.log", CLEAN_LOG])
+def test_command_without_count(run, log):
+    (run / log).write_text("hd3_lossy FAIL: eq. 11 -65.46 dBc\n")
+    assert breaches(run) == [f"{run / log} prints no 'WORD: N ngspice runs, X core-minutes' line, "
+                             "so its runs are not counted"]
 
-    # the fault and the clean log share the 1200 s of the faults check
-    found = minutes(lines)
-    assert found[("fault", "eq11_factor")] == pytest.approx(10.0)
-    assert found[("clean", "clean-66a8f1f9")] == pytest.approx(10.0)
-    assert found[("check", "faults")] == pytest.approx(20.0)
-    assert total == pytest.approx(99.99)
 
-    text = report(run)[0].split("\n")
-    assert [line.split()[:4] for line in text if "eq11_factor" in line] == [["fault", "eq11_factor", "10.00", "command,"]]
-    assert all(line.endswith("command, wall time") for line in text if "eq11_factor" in line or "clean-" in line)
+@pytest.mark.parametrize("cmd", ["cd /var/tmp/signoff-9q7m/main && bash -eo pipefail -c 'python3 -m nilwatt compare'\n",
+                                 ""])
+def test_clean_log_of_no_fault(run, cmd):
+    (run / f"{CLEAN_LOG}.cmd").write_text(cmd)
+    assert breaches(run) == [f"{run / CLEAN_LOG} runs no command of a fault of this run, so it has no allocation"]
 
 
 @pytest.mark.parametrize("line", [
@@ -276,13 +377,12 @@ def test_command_fault_without_cost_counts_wall_time(run):
     "compare: 1.23 core-minutes",
 ])
 def test_garbled_cost_line(run, line):
-    command_fault(run, "eq11_factor", f"hd3_lossy FAIL\n{line}\n")
+    (run / "faults" / "eq11_factor" / "command.log").write_text(f"hd3_lossy FAIL\n{line}\n")
     with pytest.raises(BudgetError, match=r"eq11_factor/command\.log prints a cost line that is not 'WORD: N ngspice runs, X core-minutes'"):
-        tally(run)
+        judged(run)
 
 
 def test_garbled_cost_line_in_clean_log(run):
-    command_fault(run, "eq11_factor", "compare: 12 ngspice runs, 1.23 core-minutes\n")
-    (run / "faults" / CLEAN_LOG).write_text("compare: 12 ngspice runs, 1.2.3 core-minutes\n")
+    (run / CLEAN_LOG).write_text("compare: 12 ngspice runs, 1.2.3 core-minutes\n")
     with pytest.raises(BudgetError, match=r"clean-66a8f1f9\.log prints a cost line that is not"):
-        tally(run)
+        judged(run)
