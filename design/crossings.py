@@ -3,27 +3,22 @@
 # ============================================================================
 # Run from the project root after signoff run signoff/adsm_crossings.toml
 # --only spec: PYTHONPATH=src python3 design/crossings.py BENCH
-# It judges nothing itself. It reads the figures and limits that signoff
-# printed into build/signoff/adsm_crossings and writes doc/crossings_BENCH.rst.
+# It judges nothing itself, and quotes signoff's verdicts beside its values.
 
-import csv
-import json
-import math
 import re
 import sys
 from pathlib import Path
 
 from nilwatt import NilwattError
 from nilwatt.design import load_toml
-from nilwatt.netlist.render import write_atomic
+from nilwatt.files import write_atomic
+from nilwatt.results import read_run
 from nilwatt.study import paragraph
 
 ROOT    = Path(__file__).resolve().parent.parent
 CONFIG  = "signoff/adsm_crossings.toml"
 RUN     = "build/signoff/adsm_crossings"
 COMMAND = "signoff run signoff/adsm_crossings.toml --only spec"
-HEADER  = ["row", "where", "value", "unit", "netlist"]
-NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class CrossingError(NilwattError):
@@ -70,12 +65,12 @@ def crossing_corners(root):
 
 
 def bench_rows(config, bench):
-    """{row: (figure, corners)} of the binding rows that judge the bench, sampled rows left out."""
+    """{row: entry} of the binding rows that judge the bench."""
     found = {}
     for entry in config.get("spec", []):
-        source, _, figure = str(entry.get("figure", "")).partition(".")
-        if source == bench and not entry.get("stretch") and not entry.get("samples"):
-            found[entry["name"]] = (figure, entry.get("corners"))
+        source, _, _ = str(entry.get("figure", "")).partition(".")
+        if source == bench and not entry.get("stretch"):
+            found[entry["name"]] = entry
     if not found:
         raise CrossingError(f"no binding row of {CONFIG} judges bench {bench}")
     return found
@@ -85,132 +80,131 @@ def bench_rows(config, bench):
 # The run
 # ----------------------------------------------------------------------------
 
-def read_report(folder):
-    """(version, verdict, {item: (status, text)}) of the spec check in the run's report.json."""
-    path = folder / "report.json"
-    try:
-        report = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise CrossingError(f"{path} is missing; run {COMMAND} first") from None
-    except (OSError, ValueError) as error:
-        raise CrossingError(f"{path} cannot be read as JSON: {error}") from None
-
-    try:
-        version, verdict, items = report["version"], report["verdict"], report["checks"]["spec"]["items"]
-        found = {item["name"]: (item["status"], item["text"]) for item in items}
-    except (KeyError, TypeError):
-        raise CrossingError(f"{path} has no version, verdict or spec items") from None
-    if report.get("name") != "adsm_crossings":
-        raise CrossingError(f"{path} is the report of {report.get('name')!r}, not of adsm_crossings")
-    return str(version), str(verdict), found
+def open_run(root):
+    """signoff's crossing run, with its version and verdict."""
+    run = read_run(root / RUN)
+    if run.kind != "run":
+        raise CrossingError(f"{root / RUN} holds no report.json; run {COMMAND} first")
+    if run.report.get("name") != "adsm_crossings":
+        raise CrossingError(f"{root / RUN}/report.json is the report of {run.report.get('name')!r}, "
+                            "not of adsm_crossings")
+    for key in ("version", "verdict"):
+        if not isinstance(run.report.get(key), str):
+            raise CrossingError(f"{root / RUN}/report.json gives no {key}")
+    return run
 
 
-def read_values(folder):
-    """{row: {where: value}} and the netlists of the run's spec/values.csv."""
-    path = folder / "spec" / "values.csv"
-    try:
-        lines = list(csv.reader(path.read_text().splitlines()))
-    except FileNotFoundError:
-        raise CrossingError(f"{path} is missing; run {COMMAND} first") from None
-    except (OSError, csv.Error) as error:
-        raise CrossingError(f"{path} cannot be read: {error}") from None
-    if not lines or lines[0] != HEADER:
-        raise CrossingError(f"{path} does not start with the columns {','.join(HEADER)}")
-
-    values, netlists = {}, set()
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(HEADER):
-            raise CrossingError(f"{path}:{number}: {len(fields)} fields, not {len(HEADER)}")
-        row, where, value, _, netlist = fields
-        if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
-            raise CrossingError(f"{path}:{number}: '{value[:20]}' is not a finite number")
-        if where in values.setdefault(row, {}):
-            raise CrossingError(f"{path}:{number}: row {row} has a second value at {where}")
-        values[row][where] = float(value)
-        netlists.add(netlist)
-    return values, netlists
-
-
-def limits_of(text):
-    """(least, greatest) from signoff's words for a row, as in '10.9 mV (at least 5, at most 15) at tt'."""
-    match = re.search(rf"\((?:at least ({NUMBER}))?(?:, )?(?:at most ({NUMBER}))?\)", text)
-    if not match or (match[1] is None and match[2] is None):
-        raise CrossingError(f"signoff's words '{text[:80]}' give no limit")
-    return tuple(None if bound is None else float(bound) for bound in match.groups())
-
-
-def outside(value, limits):
-    least, greatest = limits
-    return (least is not None and value < least) or (greatest is not None and value > greatest)
-
-
-def judged(rows, items, values, corners):
-    """{row: (limits, {corner: value})}, checked against signoff's own count of values outside."""
+def row_items(check, rows):
+    """{row: [items]} of signoff's spec check, the row's own item first and its schematic item after it."""
     found = {}
     for row in rows:
-        if row not in items or row not in values:
-            raise CrossingError(f"signoff's run has no item or no values for row {row}")
-        status, text = items[row]
-        limits = limits_of(text)
-        count = re.search(r"(\d+) outside", text)
-        missed = sum(outside(value, limits) for value in values[row].values())
-        if missed != (int(count[1]) if count else 0) or (missed > 0) != (status == "fail"):
-            raise CrossingError(f"row {row} has {missed} values outside {limits}, "
-                                f"where signoff said {status}: '{text[:80]}'")
-        found[row] = (limits, {corner: values[row][corner] for corner in corners if corner in values[row]})
+        own = [item for item in check.items if item.name == row]
+        if not own:
+            raise CrossingError(f"signoff's spec check holds no item for row {row}")
+        if len(own) > 1:
+            raise CrossingError(f"signoff's spec check holds {len(own)} items for row {row}")
+        found[row] = own + [item for item in check.items if item.name.startswith(f"{row}/")]
     return found
+
+
+def ran_at(entry, corners):
+    """The corners that a row's own corner list keeps."""
+    own = entry.get("corners")
+    return [corner for corner in corners if not own or corner in own]
+
+
+def conditions(run, row, corner):
+    """The conditions of a row's values at a corner, '' for a run at the corner alone."""
+    return sorted(where[len(corner):].strip() for name, where in run.values
+                  if name == row and (where == corner or where.startswith(f"{corner} ")))
+
+
+def quoted_item(item):
+    return f"{item.status}: {' '.join(item.text.split())[:120]}"
+
+
+def values_at(run, rows, items, corners):
+    """{row: {condition: {corner: value}}} at the corners where each row runs, narrow and sampled rows left out."""
+    found = {}
+    for row, entry in rows.items():
+        kept = ran_at(entry, corners)
+        if not kept or entry.get("samples"):
+            continue
+        first = None
+        for corner in kept:
+            points = conditions(run, row, corner)
+            if not points:
+                raise CrossingError(f"signoff's run has no value of row {row} at {corner}, "
+                                    f"and its item reads {quoted_item(items[row][0])}")
+            if first is not None and points != first:
+                raise CrossingError(f"signoff's run gives row {row} the conditions {', '.join(first)} at {kept[0]} "
+                                    f"and {', '.join(points)} at {corner}")
+            first = points
+        found[row] = {point: {corner: run.value(row, f"{corner} {point}".strip()) for corner in kept}
+                      for point in first}
+    return found
+
+
+def twin_of(run, corner, others, shown):
+    """The first corner of the specification with this corner's devices, supply and temperature where every shown
+    value equals this corner's, or None."""
+    name = corner["name"]
+    for other in others:
+        if any(other.get(key) != corner[key] for key in ("process", "vdd", "temp")):
+            continue
+        pairs = [(run.value(row, f"{name} {point}".strip()), run.value(row, f"{other['name']} {point}".strip()))
+                 for row, points in shown.items() for point, values in points.items() if name in values]
+        if pairs and all(theirs is not None and mine == theirs for mine, theirs in pairs):
+            return other["name"]
+    return None
 
 
 # ----------------------------------------------------------------------------
 # Document
 # ----------------------------------------------------------------------------
 
-def limit_words(value, limits, unit):
-    least, greatest = limits
-    if least is not None and value < least:
-        return f"below its floor of {least:g}\0{unit}"
-    return f"above its ceiling of {greatest:g}\0{unit}"
-
-
-def misses_at(corner, rows, results, units):
-    """signoff's misses at one corner, in words, in the order of the rows."""
-    found = []
-    for row in rows:
-        limits, values = results[row]
-        if corner in values and outside(values[corner], limits):
-            words = limit_words(values[corner], limits, units[row])
-            found.append(f"``{row}`` reads {values[corner]:.4g}\0{units[row]}, {words}")
-    return found
-
-
 def count_words(number):
     words = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten", "eleven", "twelve")
     return words[number] if number < len(words) else str(number)
+
+
+def plural(names, one, more):
+    names = [f"``{name}``" for name in names]
+    return f"{one} {names[0]}" if len(names) == 1 else f"{more} " + ", ".join(names[:-1]) + f" and {names[-1]}"
 
 
 def passives(entry):
     return "nominal" if entry.get("res", "typ") == "typ" else entry["res"]
 
 
-def twin_of(corner, others, results):
-    """The first corner of the specification where every figure equals this corner's, or None."""
-    shared = [found for found in results.values() if corner in found]
-    for other in others:
-        if shared and all(found.get(other) == found[corner] for found in shared):
-            return other
-    return None
+def quoted(text):
+    """signoff's words as they are, in reStructuredText."""
+    if "\n" in text.strip():
+        raise CrossingError(f"signoff's words '{text[:60]}' span several lines, which a table cell cannot quote")
+    if text and text == text.strip() and "`" not in text:
+        return f"``{text}``"
+
+    # Escape markup, as an inline literal cannot hold a backquote
+    return re.sub(r"([\\`*_|\[\]])", r"\\\1", text.strip()) or "(no words)"
 
 
-def netlist_words(netlists):
-    words = {"layout": "the netlist that signoff extracted from the layout", "schematic": "the schematic"}
-    return " and ".join(words.get(name, f"the {name} netlist") for name in sorted(netlists))
+def status_words(item):
+    return f"{item.status}, pending" if item.pending else item.status
 
 
-def document(bench, run, crossings, others, rows, results, units, narrow):
-    version, verdict, unmeasured, netlists = run
+def row_label(row, point, unit):
+    return f"``{row}``" + (f" at {point}" if point else "") + (f" ({unit})" if unit else "")
+
+
+def document(bench, run, crossings, others, rows, items, shown):
     names = [entry["name"] for entry in crossings]
-    figures = {row: found for row, (_, found) in results.items()}
-    shown_rows = [row for row in rows if any(name in figures[row] for name in names)]
+    sampled = [row for row, entry in rows.items() if entry.get("samples")]
+    narrow = {row: entry["corners"] for row, entry in rows.items() if row not in shown and row not in sampled}
+    missed = [row for row in rows if items[row][0].status != "pass"]
+    pending = [row for row in missed if items[row][0].pending]
+    spec = run.check("spec")
+    elsewhere = [item.name for item in spec.items
+                 if item.status != "pass" and item.name.split("/")[0] not in rows]
     title = f"Crossing corners of bench {bench}"
     lines = [".. " + "=" * 75, f".. crossings_{bench}.rst    bench {bench} at the crossing corners", ".. " + "=" * 75,
              f".. Generated by design/crossings.py (PYTHONPATH=src python3 design/crossings.py {bench})",
@@ -230,40 +224,44 @@ def document(bench, run, crossings, others, rows, results, units, narrow):
                   f"     - {entry['temp']:g}", f"     - {passives(entry)}"]
     lines.append("")
 
-    # figures
-    lines += ["2. Figures", "-" * 10, ""]
-    lines += paragraph(f"The table below gives the figures that ``{COMMAND}`` printed with signoff {version} for the "
-                       f"binding rows of bench {bench}, on {netlist_words(netlists)}.",
-                       "The last column says whether every row held at the corner.")
-    lines += [".. list-table::", "   :header-rows: 1", "", "   * - Corner",
-              *(f"     - {rows[row][0]} ({units[row]})" for row in shown_rows), "     - Rows"]
-    for corner in names:
-        held = not misses_at(corner, rows, results, units)
-        lines += [f"   * - {corner}", *(f"     - {figures[row][corner]:.4g}" for row in shown_rows),
-                  f"     - {'held' if held else 'missed'}"]
+    # values
+    lines += ["2. Values", "-" * 9, ""]
+    lines += paragraph(f"The table below gives the value of each binding row of bench {bench} at each crossing "
+                       f"corner, as ``{COMMAND}`` wrote it with signoff {run.report['version']}.")
+    lines += [".. list-table::", "   :header-rows: 1", "", "   * - Row", *(f"     - {name}" for name in names)]
+    for row, points in shown.items():
+        unit = rows[row].get("unit", "")
+        for point, values in points.items():
+            lines += [f"   * - {row_label(row, point, unit)}",
+                      *(f"     - {values[name]:.4g}" if name in values else "     - not run" for name in names)]
     lines.append("")
+    twins = {entry["name"]: twin_of(run, entry, others, shown) for entry in crossings}
+    lines += paragraph(*(f"The row ``{row}`` is written for {', '.join(corners)} alone, so no crossing corner "
+                         "runs it." for row, corners in narrow.items()),
+                       *(f"The values at {name} equal those at {twin}, so its passives change nothing in this "
+                         "bench." for name, twin in twins.items() if twin),
+                       f"The table leaves out {plural(sampled, 'the sampled row', 'the sampled rows')}, which signoff "
+                       "judges on mismatch samples." if sampled else "")
 
-    # misses
-    missed = [corner for corner in names if misses_at(corner, rows, results, units)]
-    elsewhere = [corner for corner in others if misses_at(corner, rows, results, units)]
-    lines += ["3. Rows that miss", "-" * 17, ""]
-    lines += paragraph(f"{count_words(len(missed)).capitalize()} of the {count_words(len(names))} crossing corners "
-                       f"miss a row of bench {bench}.",
-                       *(f"At {corner}, " + ", and ".join(misses_at(corner, rows, results, units)) + "."
-                         for corner in missed))
-    twins = {corner: twin_of(corner, others, figures) for corner in names}
-    lines += paragraph(f"At the {count_words(len(others))} corners of the specification, judged in the same run, "
-                       + (f"rows missed at {', '.join(elsewhere)}." if elsewhere else "every row held."),
-                       *(f"The row ``{row}`` is written for {', '.join(corners)} alone, and the run judged it "
-                         "there only." for row, corners in narrow.items()),
-                       *(f"The figures at {corner} equal those at {twin}, so its passives change nothing in "
-                         "this bench." for corner, twin in twins.items() if twin))
-    verdict_words = f"The run's verdict was {verdict}."
-    if unmeasured:
-        verdict_words += (f" It also counts the rows {', '.join(unmeasured[:-1])} and {unmeasured[-1]}, which the run "
-                          "could not measure." if len(unmeasured) > 1 else
-                          f" It also counts the row {unmeasured[0]}, which the run could not measure.")
-    lines += paragraph(verdict_words)
+    # verdicts
+    lines += ["3. Verdicts", "-" * 11, ""]
+    lines += paragraph(f"The table below quotes the status and the words of signoff's spec check for each binding "
+                       f"row of bench {bench}, as the run's report holds them.",
+                       "Each item judges its row over all the corners at which the run measured it, those of the "
+                       "specification and the crossings alike.")
+    lines += [".. list-table::", "   :header-rows: 1", "", "   * - Item", "     - Status", "     - signoff's words"]
+    for row in rows:
+        for item in items[row]:
+            lines += [f"   * - ``{item.name}``", f"     - {status_words(item)}", f"     - {quoted(item.text)}"]
+    lines.append("")
+    failed = count_words(len(missed)).capitalize() if missed else "None"
+    verb = "stands" if len(pending) == 1 else "stand"
+    standing = f", and {count_words(len(pending))} of these {verb} on the pending list" if pending else ""
+    lines += paragraph(f"{failed} of the {count_words(len(rows))} binding rows of bench {bench} failed in signoff's "
+                       f"spec check{standing}.",
+                       f"The run's verdict was {run.report['verdict']}, and its spec check's status was {spec.status}.",
+                       f"Outside bench {bench}, the spec check failed "
+                       f"{plural(elsewhere, 'the item', 'the items')}." if elsewhere else "")
     return "\n".join(lines[:-1]) + "\n"
 
 
@@ -280,30 +278,21 @@ def main(argv, root=ROOT):
         config = entries(root)
         crossings = crossing_corners(root)
         names = [entry["name"] for entry in crossings]
-        others = [entry["name"] for entry in config.get("corner", []) if entry["name"] not in names]
+        others = [entry for entry in config.get("corner", []) if entry["name"] not in names]
         rows = bench_rows(config, bench)
-        units = {entry["name"]: entry.get("unit", "") for entry in config["spec"] if entry["name"] in rows}
-        narrow = {row: corners for row, (_, corners) in rows.items() if corners}
 
-        version, verdict, items = read_report(root / RUN)
-        values, netlists = read_values(root / RUN)
-        results = judged(rows, items, values, names + others)
-        for row, (_, found) in results.items():
-            lacking = [name for name in names + others if name not in found and row not in narrow]
-            if lacking:
-                raise CrossingError(f"signoff's run has no value of row {row} at {', '.join(lacking)}")
-        unmeasured = [name for name, (status, _) in items.items() if status == "fail" and name not in values]
-
-        run = (version, verdict, unmeasured, netlists)
-        text = document(bench, run, crossings, others, rows, results, units, narrow)
+        run = open_run(root)
+        items = row_items(run.check("spec"), rows)
+        shown = values_at(run, rows, items, names)
+        text = document(bench, run, crossings, others, rows, items, shown)
         path = root / "doc" / f"crossings_{bench}.rst"
-        write_atomic({path: text})
+        write_atomic({path: text}, CrossingError)
     except (NilwattError, OSError) as error:
         print(f"crossings.py: {error}", file=sys.stderr)
         return 1
 
-    missed = sum(bool(misses_at(name, rows, results, units)) for name in names)
-    print(f"wrote {path.relative_to(root)}: {len(names) - missed} of {len(names)} crossings hold every row")
+    missed = sum(items[row][0].status != "pass" for row in rows)
+    print(f"wrote {path.relative_to(root)}: signoff failed {missed} of {len(rows)} rows of bench {bench}")
     return 0
 
 

@@ -47,5 +47,5 @@ figure  = "comparator.h_mv"
 min     = 5
 max     = 15
 unit    = "mV"
-samples = 20
+samples = 2
 stretch = true
