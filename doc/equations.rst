@@ -36,7 +36,7 @@ equations in the table below.
      - input-referred thermal and flicker densities
    * - ``snr``
      - 23 to 25
-     - SNRa, SNRd and their combination
+     - SNRa, SNRd as printed and with the derived 3/8, and their combination
    * - ``offset``
      - 28 and 29
      - spread of the DAC current and of the input offset
@@ -112,8 +112,12 @@ beside each point hold the finding.
    give a low-frequency density of 8 Ts^2/12 per period. Over a band BW
    sampled once a period at fo, that leaves an in-band noise of
    (4/3) Ts^2 BW fo, and an SNR of (3/8) u^2 fs^2/(BW fo) for a sine of depth
-   u. Eq. 24 has 3/4, twice this. The synthetic modulator of section 5 agrees
-   with the derivation within 1 dB.
+   u. Eq. 24 has 3/4, twice this. The engine carries the derived form beside
+   the printed one, and ``nilwatt compare`` judges the derived form against
+   the synthetic modulator of section 5
+   (``test_derived_eq_24_is_half_the_printed_form``). The derivation counts
+   periods at the rest frequency fo. A sine of depth u lowers their mean rate
+   to fo (1 - u^2/2), which lifts the SNR by 0.36 dB at u = 0.4.
 
 4. Inputs of each prediction
 ----------------------------
@@ -185,12 +189,29 @@ sine, which the odd and quarter-wave symmetry of the loop turn into the
 harmonics of a slow sine. A test holds one loop point to the closed-form
 loop within 2e-4 (``test_behavioural_loop_against_the_closed_loop``).
 
-**Synthetic modulator.** ``equations.synthetic.edges`` makes the edges of an
-ideal modulator fed a 10 Hz sine of depth 0.4 at fo of 2 kHz. Each half
-period solves eqs. 3 and 4 with u replaced by its mean over that half, which
-is what an ideal integrator sees. The edges go through the 1 MHz sampler,
-eq. 8 and the spectrum code that the tone bench will use
-(``nilwatt.analysis.adsm``), over a 2 s record and a 60 Hz band.
+**Synthetic modulator.** ``equations.synthetic.delayed_edges`` makes the
+edges of an ideal integrator and a comparator with hysteresis and delay. The
+integrator holds vd in time units, so that its thresholds lie at a and -a
+with a = H C1/(2 IB), and the output flips tau after each crossing. A
+constant input thus gives eqs. 3 and 4, and zero input a period of
+4 (a + tau) (``test_delayed_loop_at_constant_input_follows_eqs_3_and_4``).
+The input is a 10 Hz sine of depth 0.4, integrated in closed form between
+edges. The delay is a third of a, as in the behavioural loop, and a + tau is
+a quarter of the period at fo of 2.0067 kHz. The first edge falls at an
+instant drawn from a fixed seed within the first sampler tick, so that no
+edge sits on the sampler grid. The edges go through the 1 MHz sampler, eq. 8
+and the spectrum code that the tone bench will use
+(``nilwatt.analysis.adsm``), over a 16 s record and a 60 Hz band.
+
+The centre frequency sets fo (1 - u^2/2) at 184.62 loop periods in each tone
+cycle, the golden section between whole numbers. A tone cycle spans a whole
+number of sampler ticks, so a whole number of loop periods in it, as at fo
+of 2 kHz, repeats the quantisation pattern with the tone and heaps the noise
+near DC and the tone's multiples. The run of
+``nilwatt compare --only snr_digital`` gives an SNR of 57.15 dB, where the
+derived form predicts 56.98 dB and eq. 24 as printed 59.99 dB. The derived
+form passes within the stretch factor, and the printed form misses by a
+factor of 1.92.
 
 6. The comparison
 -----------------

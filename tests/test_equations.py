@@ -175,6 +175,14 @@ def test_eqs_23_to_25_at_hand_points():
         snr.total_db(math.nan, 60.0)
 
 
+def test_derived_eq_24_is_half_the_printed_form():
+    assert sympy.simplify(snr.SNR_DIGITAL_DERIVED / snr.SNR_DIGITAL) == sympy.Rational(1, 2)
+
+    # 0.375 (1e6)^2 / (60 2e3) 0.16 = 5e5
+    assert snr.digital(1e6, 60, 2e3, 0.4, derived=True) == pytest.approx(5e5, rel=1e-12)
+    assert snr.digital_db(1e6, 60, 2e3, 0.4, derived=True) == pytest.approx(60.0 - 10 * math.log10(2))
+
+
 def test_eqs_28_and_29_at_hand_points():
     areas = {6: (40e-6, 10e-6), 8: (20e-6, 10e-6), 24: (10e-6, 10e-6), 25: (5e-6, 10e-6)}
     avn, avp = 7.7e-9, 15.4e-9
@@ -240,3 +248,49 @@ def test_synthetic_half_period_meets_the_integral_of_eq_3():
 def test_synthetic_refuses_bad_inputs(arguments, message):
     with pytest.raises(EquationError, match=message):
         synthetic.edges(*arguments)
+
+
+def test_delayed_loop_at_zero_input_runs_at_eq_7():
+    # a = 90 us and tau = 30 us give To = 4 (a + tau) = 480 us, half of it high
+    rising, falling = synthetic.delayed_edges(0.0, 10.0, 90e-6, 30e-6, 0.01, 1e-6)
+    count = len(falling)
+    assert np.diff(rising) == pytest.approx(np.full(len(rising) - 1, 480e-6), rel=1e-9)
+    assert falling - rising[:count] == pytest.approx(np.full(count, 240e-6), rel=1e-9)
+
+
+def test_delayed_loop_at_constant_input_follows_eqs_3_and_4():
+    # u = 0.4, a = 90 us, tau = 30 us. The output rises with the state at
+    # a + 1.4 tau = 132 us, which falls at 0.6 to -a in 370 us, and the
+    # delay adds 30 us, so T1 = 400 us. It falls with the state at
+    # -a - 0.6 tau = -108 us, which rises at 1.4 to a in 141.43 us, so
+    # T2 = 171.43 us.
+    rising, falling = synthetic.delayed_edges(0.0, 10.0, 90e-6, 30e-6, 0.01, 1e-6, offset=0.4)
+    count = len(falling)
+    high, low = falling - rising[:count], rising[1:count + 1] - falling[:len(rising) - 1]
+    assert high == pytest.approx(np.full(count, 400e-6), rel=1e-9)
+    assert low == pytest.approx(np.full(len(low), 1.2e-3 / 7), rel=1e-9)
+
+    # eqs. 3 and 4 at H = 9 mV, C1 = 50 pF, IB = 2.5 nA, which make a = 90 us
+    assert period.half_periods(9e-3, 50e-12, 2.5e-9, 30e-6, 0.4) == pytest.approx((400e-6, 1.2e-3 / 7), rel=1e-12)
+
+
+def test_delayed_loop_starts_off_the_sampler_grid():
+    rising, falling = synthetic.delayed_edges(0.4, 10.0, 90e-6, 30e-6, 0.05, 1e-6)
+    again, _ = synthetic.delayed_edges(0.4, 10.0, 90e-6, 30e-6, 0.05, 1e-6)
+    assert 0 < rising[0] < 1e-6
+    assert np.array_equal(rising, again)
+    ticks = np.concatenate((rising, falling)) * 1e6
+    assert np.abs(ticks - np.round(ticks)).min() > 1e-6
+
+
+@pytest.mark.parametrize("arguments, extra, message", [
+    ((math.nan, 10.0, 90e-6, 30e-6, 0.01, 1e-6), {}, "not a finite number"),
+    ((0.4, 10.0, 90e-6, math.inf, 0.01, 1e-6), {}, "not a finite number"),
+    ((1.0, 10.0, 90e-6, 30e-6, 0.01, 1e-6), {}, "overloads"),
+    ((0.5, 10.0, 90e-6, 30e-6, 0.01, 1e-6), {"offset": -0.5}, "overloads"),
+    ((0.4, 10.0, 90e-6, -1e-6, 0.01, 1e-6), {}, "negative delay"),
+    ((0.4, 10.0, 90e-6, 30e-6, 0.01, 0.0), {}, "positive"),
+])
+def test_delayed_loop_refuses_bad_inputs(arguments, extra, message):
+    with pytest.raises(EquationError, match=message):
+        synthetic.delayed_edges(*arguments, **extra)
