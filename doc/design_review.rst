@@ -14,7 +14,8 @@ of the design is not built yet names the part of the work that will cover
 it, and stands in ``signoff/pending`` under a ``nilwatt:`` row until then.
 The cases of the second review of the plan follow in section 4, the
 repairs of the first landing in section 5, those of its layout in
-section 6, and the review of the redesigned comparator in section 7.
+section 6, the review of the redesigned comparator in section 7, and the
+repairs of the second landing in section 8.
 
 2. Findings covered by the work so far
 --------------------------------------
@@ -40,8 +41,9 @@ pipe and the comparator cell, and the last by the equation engine.
        loads it in 0.19 s instead of 5.4 s (one ``op`` at tt, both forms,
        this machine); ``nilwatt bench`` loads the models the same way.
      - ``nilwatt budget``, run by ``make test`` after every ``signoff run``,
-       prints the core-minutes of each bench and check and their total
-       against 100.
+       holds each bench's and fault's runs and data rows to the allocation
+       of ``signoff/budget.toml`` and prints the core-minutes beside them
+       (section 8, finding 15).
    * - 2
      - A diode-biased lvt pfet cannot hold its current from ss_cold_low to
        ff_hot_high, and a 0.42/0.35 pfet leaks 153 nA at ff, 85 C.
@@ -397,3 +399,84 @@ The table below gives each finding and what the design now does about it.
      - MK's copy of IB is now a quarter of it as drawn, and the tt current
        fell to about 38 nA. The current rows judge the nominal cell only.
 
+8. Repairs of the second landing
+--------------------------------
+
+A review of the second landing read the code against the project's rules,
+ran the commands on bad inputs and ran CI on a clean clone beside other
+simulation work. Its cases are findings 15 to 19 of the design review of
+the drawn cells. The table below names the repair of each and the tests or
+runs that cover it. The tests of the design numbers and of the import order
+fail on the tree before the repair. The other tests import the new reader,
+which that tree lacks, so they fail there at import, and ``nilwatt size``
+given a missing run folder exits 0 on that tree where it now exits 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 36 30
+
+   * - Finding
+     - Failing case
+     - Repair
+     - Test or run
+   * - 15
+     - CI failed on a loaded machine, since the budget judged seconds.
+     - ``nilwatt budget`` holds the runs of each bench and fault and the
+       data rows of each run to ``signoff/budget.toml``, which allocates
+       what each row asks for and reserves the groups of the architecture's
+       section 7.6 that are not built. The measured core-minutes are
+       printed and gate nothing. The planned total of 147 core-minutes is
+       above 100 and stands in ``nilwatt:budget:planned``.
+     - ``test_doubled_times_pass``, ``test_one_run_more_than_allocated``,
+       ``test_one_fault_run_more_than_allocated``,
+       ``test_one_data_row_more_than_allocated`` and the missing and
+       garbled report, allocation and open-item cases of
+       ``tests/test_budget.py``.
+   * - 16
+     - The crossing tables parsed limits out of signoff's words and judged
+       each value again.
+     - The tables quote signoff's status and text for each row and corner
+       and its value from ``values.csv``, and parse no limit.
+     - ``tests/test_crossings.py`` on a fixture report with one failing
+       row.
+   * - 17
+     - Commands ended well on bad input, a failing compare rewrote its
+       page, a run folder without its report read as a ``signoff sim``
+       folder, and an integrator supply outside its allocation left the exit
+       code at 0.
+     - One reader, ``nilwatt.results``, reads every report, values file
+       and open-item list and fails on each damage with one line. A folder
+       that holds the folders of a run but no report is refused. Design
+       numbers must be finite positive TOML numbers. ``nilwatt compare``
+       writes its page only when it passes, ``nilwatt size`` writes the
+       design point last, and a supply outside its allocation fails unless
+       ``nilwatt:sizing:integrator_budget`` lists it.
+     - ``test_missing_or_garbled_run_fails``,
+       ``test_run_without_its_report_is_not_a_sim_folder``,
+       ``test_design_numbers_are_finite_positive_numbers``,
+       ``test_failing_compare_leaves_the_page``,
+       ``test_budget_against_the_open_items``,
+       ``test_size_without_a_run_fails`` and the damaged-run cases of
+       ``tests/test_sizing.py``. ``test_package_imports_run_downward``
+       holds the module order that keeps one reader.
+   * - 18
+     - eq. 24 was compared at fo = fs/500 with no delay and the first edge
+       on a sampler tick.
+     - The synthetic modulator runs with a comparator delay of a third of
+       the ramp term, at fo of 2.0067 kHz, with its first edge drawn from a
+       fixed seed within a tick. The engine carries eq. 24 as printed and
+       with the derived 3/8, and the comparison judges the derived form.
+     - The ``snr_digital`` row of ``nilwatt compare`` and the tests of the
+       delayed loop in ``tests/test_equations.py``.
+   * - 19
+     - m, the common-mode loop and the settling time were printed beside
+       no judged figure.
+     - ``nilwatt compare`` holds each kind of figure that ``nilwatt size``
+       prints to ngspice at one point. H, its sigma, the ramp delay, the
+       comparator's current, Gm, the offset sigma, the output level, the
+       integrator's current, the settling time and the area are read from
+       the signoff run. m, the loop's unity gain and phase margin and one
+       |VDS| of the window table come from a deck of the compare command
+       that breaks the common-mode loop at the sense wells.
+     - The rows of ``doc/compare.rst``. The ramp delay and the area miss
+       and stand in ``signoff/pending`` with their figures.

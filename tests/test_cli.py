@@ -83,6 +83,24 @@ def test_garbled_design(project, capsys):
     assert outputs(project) == []
 
 
+# A quoted number once passed emit and size, and "inf" ended in a traceback
+# after tables of nan.
+@pytest.mark.parametrize("value, message", [
+    ('"6.0"', "resistor.w = '6.0' is not a number; write it without quotes"),
+    ('"inf"', "resistor.w = 'inf' is not a number; write it without quotes"),
+    ("inf", "resistor.w = inf is not a finite positive number"),
+    ("nan", "resistor.w = nan is not a finite positive number"),
+    ("-0.35", "resistor.w = -0.35 is not a finite positive number"),
+    ("true", "resistor.w = True is not a number"),
+])
+def test_design_numbers_are_finite_positive_numbers(project, capsys, value, message):
+    path = project / DESIGN
+    path.write_text(path.read_text().replace("w = 0.35", f"w = {value}"))
+    assert main(["emit", "--design", DESIGN]) == 1
+    assert one_error_line(capsys).endswith(f"design/probe.toml: {message}")
+    assert outputs(project) == []
+
+
 def test_missing_design(project, capsys):
     assert main(["emit", "--design", "design/absent.toml"]) == 1
     assert "design/absent.toml is missing" in one_error_line(capsys)
@@ -192,11 +210,14 @@ def test_layout_without_a_cell_table(project, capsys, registry, monkeypatch):
 # Budget
 # ----------------------------------------------------------------------------
 
-def test_budget_over_fails(project, capsys):
+def test_budget_run_past_its_allocation_fails(project, capsys):
     shutil.copytree(CASES / "budget" / "run", project / "run")
-    shutil.copy(CASES / "budget" / "report_over.json", project / "run" / "report.json")
-    assert main(["budget", "run"]) == 1
-    assert capsys.readouterr().out.strip().endswith("100.01 of 100 core-minutes, over budget")
+    shutil.copytree(project / "run" / "spec" / "probe" / "tt", project / "run" / "spec" / "probe" / "ff_hot_high")
+    allocation, pending = CASES / "budget" / "budget.toml", CASES / "budget" / "pending"
+    assert main(["budget", "run", "--allocation", str(allocation), "--pending", str(pending)]) == 1
+    printed = capsys.readouterr().out.strip()
+    assert "FAIL bench probe ran 3 runs, 2 allocated" in printed
+    assert printed.endswith("1 breach of the allocation")
 
 
 def test_budget_missing_report(project, capsys):

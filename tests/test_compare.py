@@ -11,8 +11,9 @@ import pytest
 
 from nilwatt import NilwattError, compare as comparison
 from nilwatt.compare import (BINDING, STRETCH, Comparison, CompareError, LoopPoint, listed, loop_periods,
-                             signoff_values, verdict_lines, worst)
-from nilwatt.equations import lossy
+                             verdict_lines, worst)
+from nilwatt.results import read_run
+from nilwatt.equations import lossy, snr
 from nilwatt.spice import Pool
 
 ROOT  = Path(__file__).parent.parent
@@ -74,7 +75,7 @@ def test_listed_rows_and_their_verdicts(tmp_path):
     assert verdict_lines([failing], set())[1] == 1
     assert verdict_lines([passing], {"hd3_lossy"})[1] == 1
     assert verdict_lines([missing], set())[1] == 1
-    with pytest.raises(CompareError, match="missing"):
+    with pytest.raises(NilwattError, match="none is missing"):
         listed(tmp_path / "none")
 
 
@@ -89,34 +90,11 @@ def run(tmp_path):
     return folder
 
 
-def test_signoff_values_read_back(run):
-    values = signoff_values(run)
-    assert values[("comparator_hysteresis", "tt")] == pytest.approx(10.9013)
-    assert values[("comparator_delay", "ss_cold_low")] == pytest.approx(96.083)
-
-
-@pytest.mark.parametrize("damage, message", [
-    (lambda folder: (folder / "report.json").unlink(), "report.json is missing"),
-    (lambda folder: (folder / "report.json").write_text("{\"checks\": "), "not a readable JSON report"),
-    (lambda folder: (folder / "report.json").write_text(json.dumps({"checks": {"drc": {}}})), "no spec check"),
-    (lambda folder: (folder / "spec" / "values.csv").unlink(), "values.csv is missing"),
-    (lambda folder: (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
-                                                                 "comparator_delay,tt,fast,us,layout\n"),
-     "values.csv:2 is not"),
-    (lambda folder: (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"),
-     "holds no figures"),
-])
-def test_missing_or_garbled_signoff_run_fails(run, damage, message):
-    damage(run)
-    with pytest.raises(NilwattError, match=message):
-        signoff_values(run)
-
-
 def test_centre_frequency_from_the_comparator_figures(run):
     with open(run / "spec" / "values.csv", "a") as values:
         values.write("comparator_delay_ramp,tt,112.0,us,layout\n")
-    values = signoff_values(run)
-    rows = {one.name: one for one in comparison.signoff_comparisons(values, {"point": {"ib_na": 5, "c1_pf": 50}})}
+    rows = {one.name: one for one in comparison.signoff_comparisons(read_run(run), {"point": {"ib_na": 5, "c1_pf": 50}},
+                                                                    {})}
 
     # a + tau of 112 us is a quarter of the period, so fc is 1/448 us
     assert rows["centre_frequency"].predicted == pytest.approx(1e-3 / (4 * 112e-6), rel=1e-9)
@@ -125,8 +103,8 @@ def test_centre_frequency_from_the_comparator_figures(run):
 
 
 def test_centre_frequency_without_the_ramp_row(run):
-    values = signoff_values(run)
-    rows = {one.name: one for one in comparison.signoff_comparisons(values, {"point": {"ib_na": 5, "c1_pf": 50}})}
+    rows = {one.name: one for one in comparison.signoff_comparisons(read_run(run), {"point": {"ib_na": 5, "c1_pf": 50}},
+                                                                    {})}
     assert math.isnan(rows["centre_frequency"].predicted)
 
 
@@ -181,8 +159,89 @@ def test_unknown_row_fails():
 
 def test_synthetic_row_alone(tmp_path, capsys):
     pending = tmp_path / "pending"
-    pending.write_text("nilwatt:compare:snr_digital  a listed miss\n")
+    pending.write_text("nilwatt:compare:noise  not built\n")
     assert comparison.compare(ROOT, only=["snr_digital"], pending=pending, workers=1) == 0
     printed = capsys.readouterr().out
-    assert printed.startswith("snr_digital FAIL, listed: eq. 24 60.00 dB, synthetic modulator")
-    assert not math.isnan(float(printed.split("ratio ")[1].split()[0]))
+    assert printed.startswith("snr_digital pass: eq. 24 with 3/8 56.98 dB, synthetic modulator 57.15 dB, ratio 0.96 "
+                              "at u = 0.4, fo = 2.0067 kHz, where eq. 24 as printed gives 59.99 dB\n")
+
+
+def test_synthetic_row_still_listed_fails(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("nilwatt:compare:snr_digital  a listed miss\n")
+    assert comparison.compare(ROOT, only=["snr_digital"], pending=pending, workers=1) == 1
+    assert capsys.readouterr().out.startswith("snr_digital pass, but still listed: eq. 24 with 3/8 56.98 dB")
+
+
+def test_synthetic_row_against_the_printed_form():
+    found = comparison.digital_snr_comparison()
+    printed = Comparison(found.name, found.figure, "eq. 24", found.source, found.unit,
+                         snr.digital(comparison.SAMPLER_HZ, comparison.BAND_HZ, comparison.CENTRE_HZ,
+                                     comparison.DEPTH), found.simulated, found.where, found.decibels)
+    assert found.judged() == "pass"
+    assert printed.ratio == pytest.approx(2 * found.ratio, rel=1e-12)
+    assert printed.judged() == "FAIL"
+
+
+# ----------------------------------------------------------------------------
+# Page
+# ----------------------------------------------------------------------------
+
+# A failing compare once rewrote doc/compare.rst with "none yet" where it
+# held the integrator's Gm.
+def test_failing_compare_leaves_the_page(run, tmp_path, monkeypatch, capsys):
+    page = tmp_path / "doc" / "compare.rst"
+    page.parent.mkdir()
+    page.write_text("held page\n")
+    pending = tmp_path / "pending"
+    pending.write_text("nilwatt:compare:noise  not built\n")
+    monkeypatch.setattr(comparison, "DOC", page)
+    monkeypatch.setattr(comparison, "loop_comparisons", lambda names, root, pool: ([], 0, 0.0))
+    monkeypatch.setattr(comparison, "digital_snr_comparison", lambda: ratio_of(1.0))
+    monkeypatch.setattr(comparison, "size_predictions", lambda root, design: {"hysteresis": 10.9})
+    monkeypatch.setattr(comparison, "point_comparisons", lambda *arguments: ([], 0, 0.0))
+
+    assert comparison.compare(ROOT, signoff_run=run, pending=pending, workers=1) == 1
+    printed = capsys.readouterr().out
+    assert "integrator_gm not available and not listed" in printed
+    assert f"{page.as_posix()} left as it was, since" in printed
+    assert page.read_text() == "held page\n"
+
+
+# ----------------------------------------------------------------------------
+# Integrator's own deck
+# ----------------------------------------------------------------------------
+
+NETLIST = (ROOT / "cells" / "adsm_integrator.spice").read_text()
+
+
+def test_sense_wells_become_ports():
+    broken = comparison.broken_integrator(NETLIST)
+    assert ".subckt adsm_integrator_loop VDD VSS INP INN IB OUTP OUTN SP SN" in broken
+    assert ".ends adsm_integrator_loop" in broken
+    moved = [line.split() for line in broken.splitlines() if line.startswith(("XM7A_", "XM7B_"))]
+    assert moved and all(words[4] == ("SP" if words[0].startswith("XM7A_") else "SN") for words in moved)
+
+    # every other line stays as it was
+    kept = [line for line in NETLIST.splitlines() if not line.startswith(("XM7A_", "XM7B_", ".subckt", ".ends"))]
+    assert [line for line in broken.splitlines() if not line.startswith(("XM7A_", "XM7B_", ".subckt", ".ends"))] == kept
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XM7A_1_0 NC G3 S OUTP", "XM7A_1_0 NC G3 S VDD", "XM7A_1_0 of adsm_integrator has its well on"),
+    (".subckt adsm_integrator VDD VSS INP INN IB OUTP OUTN", ".subckt adsm_integrator VDD VSS INP INN IB OUTN OUTP",
+     "has no subcircuit with sense devices"),
+])
+def test_garbled_integrator_netlist_fails(old, new, message):
+    assert NETLIST.count(old) == 1
+    with pytest.raises(CompareError, match=message):
+        comparison.broken_integrator(NETLIST.replace(old, new))
+
+
+def test_device_sums_name_every_instance():
+    found = comparison.device_sum(NETLIST, "M1A", "id").split(" + ")
+    count = sum(1 for line in NETLIST.splitlines() if line.startswith("XM1A_"))
+    assert len(found) == count > 1
+    assert found[0] == "@m.xdut.xm1a_1_0.msky130_fd_pr__pfet_01v8_lvt[id]"
+    with pytest.raises(CompareError, match="no instance of M99"):
+        comparison.device_sum(NETLIST, "M99", "id")

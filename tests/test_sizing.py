@@ -13,9 +13,10 @@ from nilwatt import NilwattError, compare as comparison
 from nilwatt.cli import main
 from nilwatt.design import load_cell, load_design
 from nilwatt.devices.lookup import DeviceTables
+from nilwatt.results import ResultsError, read_run
 from nilwatt.sizing import comparator as sizing
-from nilwatt.sizing.comparator import (Size, SizingError, Window, device_sigma, hysteresis, hysteresis_sigma,
-                                       ramp_delay, supply_current, thermal_voltage)
+from nilwatt.sizing.comparator import Window, hysteresis, hysteresis_sigma, ramp_delay, supply_current
+from nilwatt.sizing.model import Size, SizingError, device_sigma, thermal_voltage
 
 ROOT     = Path(__file__).parents[1]
 LIVE     = ROOT / "design" / "adsm.toml"
@@ -254,18 +255,35 @@ def test_rewrite_takes_the_most_common_column_in_both_orders():
 
 def test_write_back_reproduces_the_file(design_copy, run, capsys):
     committed = design_copy.read_bytes()
-    assert sizing.size(ROOT, design_copy, run) == 0
+    assert sizing.size(ROOT, design_copy, read_run(run)) == (0, {})
     assert design_copy.read_bytes() == committed
     assert "holds this load already" in capsys.readouterr().out
 
 
 def test_write_back_of_a_changed_load_keeps_every_comment(design_copy, run, capsys):
-    committed = design_copy.read_bytes()
+    committed = design_copy.read_text()
     edited(design_copy, "nf = 20, parts = 2", "nf = 8,  parts = 2")
     edited(design_copy, "nf = 25, parts = 2", "nf = 100, parts = 2")
-    assert sizing.size(ROOT, design_copy, run) == 0
+    changed = design_copy.read_text()
+    assert sizing.size(ROOT, design_copy, read_run(run)) == (0, {design_copy: committed})
+    assert design_copy.read_text() == changed
+    assert "takes this load; the figures below are of it" in capsys.readouterr().out
+
+
+def test_command_writes_the_changed_load(at_root, design_copy, run, capsys):
+    committed = design_copy.read_bytes()
+    edited(design_copy, "nf = 25, parts = 2", "nf = 100, parts = 2")
+    assert main(["size", "--design", str(design_copy), "--signoff", str(run)]) == 0
     assert design_copy.read_bytes() == committed
     assert f"wrote {design_copy.as_posix()}" in capsys.readouterr().out
+
+
+def test_failing_command_leaves_the_design_point(at_root, design_copy, run, capsys):
+    edited(design_copy, "nf = 25, parts = 2", "nf = 100, parts = 2")
+    changed = design_copy.read_bytes()
+    (run / "spec" / "values.csv").unlink()
+    assert main(["size", "--design", str(design_copy), "--signoff", str(run)]) == 2
+    assert design_copy.read_bytes() == changed
 
 
 # ----------------------------------------------------------------------------
@@ -277,10 +295,9 @@ def test_check_passes_on_the_file(at_root, design_copy, run, capsys):
     printed = capsys.readouterr().out
     assert "holds this load\n" in printed
     assert "tt           H               15.8 mV        10.9 mV" in printed
-    assert "tt           ramp delay      10.5 us        not available: the run has no spec/comparator/tt/post.log" \
-        in printed
+    assert "tt           ramp delay      10.5 us        not in this run: no comparator run at tt" in printed
     assert "tt           supply current  37.9 nA        42.3 nA" in printed
-    assert "ss_cold_low  sigma of H" in printed and "not run: comparator_hysteresis_mismatch has 0" in printed
+    assert "ss_cold_low  sigma of H" in printed and "not in this run: comparator_hysteresis_mismatch has 0" in printed
     assert "ff_hot_high: ff, 0.6 V, 85 C, 4 UT = 123.5 mV, gate servo railed, GA and GB at VDD" in printed
 
 
@@ -288,9 +305,14 @@ def test_ramp_delay_from_the_post_log(run):
     log = run / "spec" / "comparator" / "tt" / "post.log"
     log.parent.mkdir(parents=True)
     log.write_text("h_mv = 8.7251\ntau_ramp_us = 68.7796\nquarter_period_us = 112.41\n")
-    assert sizing.ramp_figure(run, "tt").value == pytest.approx(68.7796)
-    assert "not available: the run has no spec/comparator/ss_cold_low/post.log" in \
-        sizing.ramp_figure(run, "ss_cold_low").reason
+    assert read_run(run).printed("comparator", "tt", "tau_ramp_us") == pytest.approx(68.7796)
+    assert read_run(run).printed("comparator", "ss_cold_low", "tau_ramp_us") is None
+
+
+def test_run_without_its_post_log_fails(run):
+    (run / "spec" / "comparator" / "tt").mkdir(parents=True)
+    with pytest.raises(ResultsError, match=r"tt/post\.log is missing"):
+        read_run(run).printed("comparator", "tt", "tau_ramp_us")
 
 
 @pytest.mark.parametrize("text, words", [
@@ -299,12 +321,12 @@ def test_ramp_delay_from_the_post_log(run):
     ("tau_ramp_us = nan\n", "prints tau_ramp_us = nan"),
     ("h_mv = 8.7\n", "prints tau_ramp_us 0 times"),
 ])
-def test_garbled_post_log_is_not_available(run, text, words):
+def test_garbled_post_log_fails(run, text, words):
     log = run / "spec" / "comparator" / "tt" / "post.log"
     log.parent.mkdir(parents=True)
     log.write_text(text)
-    figure = sizing.ramp_figure(run, "tt")
-    assert not math.isfinite(figure.value) and words in figure.reason
+    with pytest.raises(ResultsError, match=words):
+        read_run(run).printed("comparator", "tt", "tau_ramp_us")
 
 
 def test_check_fails_on_a_changed_load(at_root, design_copy, run, capsys):
@@ -315,19 +337,39 @@ def test_check_fails_on_a_changed_load(at_root, design_copy, run, capsys):
     assert design_copy.read_bytes() == changed
 
 
-def test_garbled_report_is_not_available(at_root, design_copy, run, capsys):
-    (run / "report.json").write_text("{\"checks\": ")
-    assert main(["size", "--check", "--design", str(design_copy), "--signoff", str(run)]) == 0
-    printed = capsys.readouterr().out
-    assert "tt           H               15.8 mV        not available: " in printed
-    assert "not a readable JSON report" in printed
+def one_error(captured) -> str:
+    """The command's only line on stderr, which must be its error."""
+    lines = captured.err.strip().split("\n")
+    assert len(lines) == 1 and lines[0].startswith("nilwatt: error: ")
+    return lines[0]
 
 
-def test_missing_report_is_not_available(at_root, design_copy, tmp_path, capsys):
+@pytest.mark.parametrize("damage, words", [
+    (lambda run: (run / "report.json").write_text("{\"checks\": "), "report.json is not JSON"),
+    (lambda run: (run / "report.json").write_text("{\"name\": \"adsm\"}"), "report.json holds no checks"),
+    (lambda run: (run / "report.json").write_text(json.dumps({"checks": {"drc": {"status": "pass", "seconds": 1}}})),
+     "report.json holds no spec check"),
+    (lambda run: (run / "spec" / "values.csv").unlink(), "values.csv is missing"),
+    (lambda run: (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nh,tt,1e0x,mV,layout\n"),
+     "is not a number"),
+])
+def test_damaged_run_fails_in_one_line(at_root, design_copy, run, capsys, damage, words):
+    damage(run)
+    assert main(["size", "--check", "--design", str(design_copy), "--signoff", str(run)]) == 2
+    assert words in one_error(capsys.readouterr())
+
+
+def test_missing_run_fails_in_one_line(at_root, design_copy, tmp_path, capsys):
     absent = tmp_path / "never_run"
-    assert main(["size", "--check", "--design", str(design_copy), "--signoff", str(absent)]) == 0
+    assert main(["size", "--check", "--design", str(design_copy), "--signoff", str(absent)]) == 2
+    assert "never_run is not a signoff output folder" in one_error(capsys.readouterr())
+
+
+def test_predictions_alone_before_any_run(at_root, design_copy, capsys):
+    assert main(["size", "--check", "--no-run", "--design", str(design_copy)]) == 0
     printed = capsys.readouterr().out
-    assert "supply current  37.9 nA        not available: " in printed and "report.json is missing" in printed
+    assert "Predictions beside ngspice (no signoff run read)" in printed
+    assert "tt           supply current  37.9 nA        no signoff run read" in printed
 
 
 def test_sample_sigma_and_absent_rows(run):
@@ -335,21 +377,21 @@ def test_sample_sigma_and_absent_rows(run):
         "row,where,value,unit,netlist\ncomparator_hysteresis,tt,10.0,mV,layout\n"
         "comparator_hysteresis_mismatch,tt sample 1,9.0,mV,layout\n"
         "comparator_hysteresis_mismatch,tt sample 2,11.0,mV,layout\n")
-    found = sizing.signoff_figures(run, "tt")
+    found = sizing.signoff_figures(read_run(run), "tt")
     assert found["h_sigma"].value == pytest.approx(math.sqrt(2), rel=1e-9)
     assert found["h"].value == 10.0
-    assert found["current"].shown("nA") == "not available: the run has no comparator_current at tt"
-    assert found["delay"].shown("us").startswith("not available: the run has no spec/comparator/tt/post.log")
+    assert found["current"].shown("nA") == "not in this run: it has no comparator_current at tt"
+    assert found["delay"].shown("us") == "not in this run: no comparator run at tt"
 
 
 def test_stale_netlist_is_named(run, tmp_path):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "adsm_comparator.spice").write_text("* another netlist\n")
-    assert "simulated another cells/adsm_comparator.spice" in sizing.netlist_note(run, tmp_path)
+    assert "simulated another cells/adsm_comparator.spice" in sizing.netlist_note(read_run(run), tmp_path)
     report = json.loads((run / "report.json").read_text())
     del report["inputs"]
     (run / "report.json").write_text(json.dumps(report))
-    assert "records no hash" in sizing.netlist_note(run, tmp_path)
+    assert "records no hash" in sizing.netlist_note(read_run(run), tmp_path)
 
 
 def test_missing_design_entry_is_an_error(at_root, design_copy, run, capsys):

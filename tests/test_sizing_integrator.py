@@ -13,7 +13,8 @@ from nilwatt.cli import main
 from nilwatt.compare import CompareError, Comparison
 from nilwatt.design import load_cell, load_design
 from nilwatt.sizing import integrator as sizing
-from nilwatt.sizing.comparator import Size, SizingError
+from nilwatt.results import ResultsError, Run, read_run
+from nilwatt.sizing.model import Size, SizingError
 from nilwatt.sizing.integrator import (Budget, Window, footprint, loop_frequency, offset_sigma, phase_margin,
                                        settling_time, tailed_share, transconductance, within_budget)
 
@@ -195,33 +196,38 @@ def test_missing_design_number_is_an_error(design_copy):
 
 
 def test_figures_of_the_run_and_the_absent_ones(run):
-    found = sizing.signoff_figures(run, "tt")
+    found = sizing.signoff_figures(read_run(run), "tt")
     assert found["gm"].value == pytest.approx(68.1326)
-    for name in ("cm_offset", "current", "settling", "sigma", "area"):
-        assert math.isnan(found[name].value) and found[name].reason.startswith("not run")
+    for name in ("cm_offset", "current", "settling", "sigma"):
+        assert math.isnan(found[name].value) and found[name].reason.startswith("not in this run")
+    assert found["area"].reason == "not in a signoff sim folder, which records no area"
 
 
-def test_absent_run_is_not_run(tmp_path):
-    found = sizing.signoff_figures(tmp_path / "never_run", "tt")
-    assert all(math.isnan(figure.value) and figure.reason.startswith("not run") for figure in found.values())
+def test_no_run_read_says_so():
+    found = sizing.signoff_figures(None, "tt")
+    assert all(math.isnan(figure.value) and figure.reason == "no signoff run read" for figure in found.values())
 
 
-def test_unparsable_line_is_not_available(run):
+def test_absent_run_fails(tmp_path):
+    with pytest.raises(ResultsError, match="not a signoff output folder"):
+        read_run(tmp_path / "never_run")
+
+
+def test_unparsable_line_fails(run):
     with open(run / "spec" / "values.csv", "a") as values:
         values.write("integrator_gain,tt,high,,schematic\n")
-    found = sizing.signoff_figures(run, "tt")
-    assert math.isnan(found["gm"].value)
-    assert "values.csv:11 is not row, where and a number" in found["gm"].reason
+    with pytest.raises(ResultsError, match="values.csv:11 holds 'high', which is not a number"):
+        read_run(run)
 
 
 def test_sample_sigma_of_the_run(run):
     with open(run / "spec" / "values.csv", "a") as values:
         values.write('integrator_offset_mismatch,"tt, sigma of 20 samples",1.5,mV,schematic\n')
-    assert sizing.signoff_figures(run, "tt")["sigma"].shown("mV") == "1.5 mV (sigma of 20 samples)"
+    assert sizing.signoff_figures(read_run(run), "tt")["sigma"].shown("mV") == "1.5 mV (sigma of 20 samples)"
     with open(run / "spec" / "values.csv", "a") as values:
         values.write('integrator_offset_mismatch,"tt, sigma of 10 samples",1.7,mV,schematic\n')
-    with pytest.raises(SizingError, match="2 sigmas"):
-        sizing.signoff_figures(run, "tt")
+    with pytest.raises(ResultsError, match="2 sigmas"):
+        sizing.signoff_figures(read_run(run), "tt")
 
 
 def test_unknown_kit_fails(monkeypatch, capsys):
@@ -240,29 +246,41 @@ def test_size_prints_the_integrator_beside_the_run(monkeypatch, design_copy, run
     printed = capsys.readouterr().out
     assert "Integrator predictions beside ngspice" in printed
     assert "tt           Gm                    72.2 nS        68.1 nS" in printed
-    assert "tt           offset sigma" in printed and "not run: the run has no samples" in printed
+    assert "tt           offset sigma" in printed and "not in this run: it has no samples" in printed
     assert "ss_cold_low: ss, 0.4 V, -20 C, 4 UT = 87.3 mV" in printed
+
+
+def test_size_without_a_run_fails(monkeypatch, design_copy, tmp_path, capsys):
+    monkeypatch.chdir(ROOT)
+    assert main(["size", "--check", "--design", str(design_copy), "--signoff", str(tmp_path / "never_run")]) == 2
+    assert "not a signoff output folder" in capsys.readouterr().err
+
+
+def figures_run(values):
+    return Run(Path("run"), "sim", values)
 
 
 @pytest.mark.parametrize("share, verdict", [(1.499, "pass outside stretch"), (1.501, "FAIL"),
                                             (1 / 1.499, "pass outside stretch"), (1 / 1.501, "FAIL"),
                                             (1.199, "pass"), (1.201, "pass outside stretch")])
 def test_integrator_rows_just_inside_and_past_each_factor(share, verdict):
-    values = {("integrator_gm_nominal", "tt"): 68.0,
-              ("integrator_offset_mismatch", "tt, sigma of 20 samples"): 2.0}
-    rows = {one.name: one for one in comparison.signoff_comparisons(values, {}, math.nan, (68.0 * share, 2.0 * share))}
+    run = figures_run({("integrator_gm_nominal", "tt"): 68.0,
+                       ("integrator_offset_mismatch", "tt, sigma of 20 samples"): 2.0})
+    predicted = {"integrator_gm": 68.0 * share, "integrator_offset_sigma": 2.0 * share}
+    rows = {one.name: one for one in comparison.signoff_comparisons(run, {}, predicted)}
     assert rows["integrator_gm"].judged() == verdict
     assert rows["integrator_offset_sigma"].judged() == verdict
 
 
 def test_integrator_rows_without_figures_are_not_available():
-    rows = {one.name: one for one in comparison.signoff_comparisons({}, {}, math.nan, (72.0, 1.8))}
+    predicted = {"integrator_gm": 72.0, "integrator_offset_sigma": 1.8}
+    rows = {one.name: one for one in comparison.signoff_comparisons(figures_run({}), {}, predicted)}
     assert rows["integrator_gm"].judged() == "not available"
     assert rows["integrator_offset_sigma"].judged() == "not available"
-    with pytest.raises(CompareError, match="2 sigmas"):
-        comparison.signoff_sigma({("integrator_offset_mismatch", "tt, sigma of 20 samples"): 2.0,
-                                  ("integrator_offset_mismatch", "tt, sigma of 5 samples"): 3.0},
-                                 "integrator_offset_mismatch", "tt")
+    doubled = figures_run({("integrator_offset_mismatch", "tt, sigma of 20 samples"): 2.0,
+                           ("integrator_offset_mismatch", "tt, sigma of 5 samples"): 3.0})
+    with pytest.raises(ResultsError, match="2 sigmas"):
+        comparison.signoff_comparisons(doubled, {}, predicted)
 
 
 def test_gm_row_against_the_run(run, tmp_path, capsys):
@@ -275,3 +293,20 @@ def test_gm_row_against_the_run(run, tmp_path, capsys):
     assert lines[1].startswith("integrator_offset_sigma not available: nilwatt size 1.818 mV")
     assert result == 0
 
+
+
+# ----------------------------------------------------------------------------
+# Budget against the open items
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("listed, status, words", [
+    ((), 1, "nilwatt:sizing:integrator_budget: outside its allocation and not listed"),
+    (("integrator_budget",), 0, "nilwatt:sizing:integrator_budget: outside its allocation, listed"),
+    (("integrator_budget", "cmfb_budget"), 1, "nilwatt:sizing:cmfb_budget: inside its allocation, but still listed"),
+])
+def test_budget_against_the_open_items(model, listed, status, words):
+    nominal = sizing.predict(model, "tt")
+    assert within_budget(nominal.budget, model.ib) == (False, True)
+    lines, found = sizing.budget_status(model, nominal, {f"nilwatt:sizing:{row}": "figure" for row in listed})
+    assert found == status
+    assert any(line.startswith(words) for line in lines)

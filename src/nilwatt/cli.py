@@ -118,25 +118,34 @@ def characterise(args, kit):
 
 def compare(args, kit):
     from nilwatt.compare import compare as run_compare
-    return run_compare(Path.cwd(), args.only, Path(args.signoff), Path(args.pending), Path(args.design), args.workers)
+    return run_compare(Path.cwd(), args.only, Path(args.signoff), Path(args.pending), Path(args.design),
+                       args.workers, args.kit)
 
 
 def size(args, kit):
+    from nilwatt.files import write_atomic
+    from nilwatt.results import pending_rows, read_run
     from nilwatt.sizing.comparator import size as size_comparator
     from nilwatt.sizing.integrator import size as size_integrator
 
-    # Exit 2 on a missing table or design entry, apart from a load that the check finds changed.
+    # Read the run and the open items first, and write the design point last,
+    # so that a failing command leaves it as it was. Exit 2 on an error.
     try:
-        status = size_comparator(Path.cwd(), Path(args.design), Path(args.signoff), args.check)
+        run = None if args.no_run else read_run(args.signoff)
+        pending = pending_rows(args.pending)
+        status, writes = size_comparator(Path.cwd(), Path(args.design), run, args.check)
         print()
-        return max(status, size_integrator(Path.cwd(), Path(args.design), Path(args.signoff)))
+        status = max(status, size_integrator(Path.cwd(), Path(args.design), run, pending))
+        for path in write_atomic(writes):
+            print(f"wrote {_shown(path)}")
+        return status
     except NilwattError as error:
         print(f"nilwatt: error: {error}", file=sys.stderr)
         return 2
 
 
 def budget(args, kit):
-    text, within = budget_report(args.folder)
+    text, within = budget_report(args.folder, args.allocation, args.pending)
     print(text)
     return 0 if within else 1
 
@@ -179,12 +188,18 @@ def parser():
     one = commands.add_parser("size", help="size the comparator's load from its targets, and predict both cells beside ngspice")
     one.add_argument("--design", default=DESIGN, help=f"design point (default {DESIGN})")
     one.add_argument("--signoff", default=SIGNOFF_RUN, help=f"a finished signoff run (default {SIGNOFF_RUN})")
+    one.add_argument("--no-run", action="store_true",
+                     help="print the predictions alone, before any signoff run exists")
+    one.add_argument("--pending", default="signoff/pending", help="the open items (default signoff/pending)")
     one.add_argument("--check", action="store_true",
                      help="compute without writing, and fail where the design point holds another load")
     one.set_defaults(run=size, kit_needed=True)
 
-    one = commands.add_parser("budget", help="core-minutes of a finished signoff run")
+    one = commands.add_parser("budget", help="runs and data rows of a finished signoff run against their allocation")
     one.add_argument("folder", nargs="?", default=SIGNOFF_RUN, help=f"its output folder (default {SIGNOFF_RUN})")
+    one.add_argument("--allocation", default="signoff/budget.toml",
+                     help="runs, data rows and planned core-minutes of each bench and fault (default signoff/budget.toml)")
+    one.add_argument("--pending", default="signoff/pending", help="the open items (default signoff/pending)")
     one.set_defaults(run=budget)
     return top
 

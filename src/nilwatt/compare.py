@@ -2,7 +2,6 @@
 # compare.py    the engine's predictions beside ngspice figures
 # ============================================================================
 
-import csv
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,10 +9,15 @@ from pathlib import Path
 import numpy as np
 
 from nilwatt import NilwattError
-from nilwatt.budget import report_checks
 from nilwatt.design import load_design
 from nilwatt.equations import lossy, period, snr, synthetic
-from nilwatt.netlist.render import environment, render, write_atomic
+from nilwatt.files import read_text, write_atomic
+from nilwatt.kit import load as load_kit
+from nilwatt.netlist.render import environment, render
+from nilwatt.results import pending_rows, read_run
+from nilwatt.sizing import comparator as comparator_sizing
+from nilwatt.sizing import integrator as integrator_sizing
+from nilwatt.sizing.model import LIMITS, corners_of
 from nilwatt.spice import Job, Pool
 
 BINDING = 1.5
@@ -23,7 +27,21 @@ SIGNOFF_RUN = Path("build/signoff/adsm")
 PENDING     = Path("signoff/pending")
 DOC         = Path("doc/compare.rst")
 DECK        = Path("templates/compare/lossy_loop.sp.j2")
+POINT_DECK  = Path("templates/compare/integrator_point.sp.j2")
 RUNS        = Path("build/compare")
+KIT         = "sky130A"
+
+# Integrator's own deck: the cell as emitted, its sense wells cut out as the
+# ports of a subcircuit of another name, and the device group whose |VDS|
+# the window row compares at the corner where it lies closest to its limit.
+INTEGRATOR         = "adsm_integrator"
+INTEGRATOR_PORTS   = ("VDD", "VSS", "INP", "INN", "IB", "OUTP", "OUTN")
+INTEGRATOR_NETLIST = Path("cells/adsm_integrator.spice")
+INTEGRATOR_WELLS   = Path("design/cells/adsm_integrator.wells.spice")
+BROKEN             = "adsm_integrator_loop"
+DIODE_MODEL        = Path("libs.tech/ngspice/parasitics/sky130_fd_pr__model__parasitic__diode_ps2nw.model.spice")
+WINDOW_DEVICES     = "M1A/B"
+WINDOW_CORNER      = "ss_cold_low"
 
 # Loop points: the design's IB and C1 with an H of 8 mV, the delay a third
 # of the ramp term, and Ro set for each x. Keep the time step at 1e-5 of the
@@ -38,13 +56,19 @@ PERIODS          = 12
 IDEAL_RO         = 1e15
 EDGE             = 1e-9
 
-# Synthetic modulator of the eq. 24 check: the design's sampler, band and tone
+# Synthetic modulator of the eq. 24 check: the design's sampler, band and
+# tone. Set fo for fo (1 - u^2/2)/f_tone = 184.62 loop periods in a tone
+# cycle, the golden section between whole numbers. A whole number or a
+# simple fraction repeats the edge pattern every few tone cycles, and as a
+# tone cycle is a whole number of sampler ticks, the quantisation noise
+# then heaps on the tone's multiples. Take 16 s of record, whose 960 bins
+# in the band hold the scatter of the noise sum near 0.2 dB.
 SAMPLER_HZ  = 1e6
 BAND_HZ     = 60.0
 TONE_HZ     = 10.0
 DEPTH       = 0.4
-CENTRE_HZ   = 2e3
-RECORD_S    = 2.0
+CENTRE_HZ   = 2.0067e3
+RECORD_S    = 16.0
 SETTLE_S    = 0.01
 UNIFORM_HZ  = 20e3
 
@@ -231,81 +255,71 @@ def loop_comparisons(names, root: Path, pool) -> tuple:
 # ----------------------------------------------------------------------------
 
 def digital_snr_comparison() -> Comparison:
-    """eq. 24 against the SNR of an ideal modulator whose edges a sampler quantises."""
+    """eq. 24 with the derived 3/8 against the SNR of a delayed loop whose edges a sampler quantises."""
     from nilwatt.analysis import adsm
 
-    rising, falling = synthetic.edges(DEPTH, TONE_HZ, CENTRE_HZ, RECORD_S + 2 * SETTLE_S)
+    # a + tau of eq. 7 at fo, split as in the behavioural loop
+    ramp = 0.25 / CENTRE_HZ / (1 + DELAY_SHARE)
+    rising, falling = synthetic.delayed_edges(DEPTH, TONE_HZ, ramp, DELAY_SHARE * ramp, RECORD_S + 2 * SETTLE_S,
+                                              1 / SAMPLER_HZ)
+
     middle, recovered = adsm.reconstruct(adsm.quantise(rising, SAMPLER_HZ), adsm.quantise(falling, SAMPLER_HZ))
     _, samples = adsm.uniform(middle, recovered, UNIFORM_HZ, SETTLE_S, SETTLE_S + RECORD_S)
     figures = adsm.tone(samples, UNIFORM_HZ, TONE_HZ, BAND_HZ)
-    return Comparison("snr_digital", "SNR of edge quantisation", "eq. 24", "synthetic modulator", "dB",
-                      snr.digital(SAMPLER_HZ, BAND_HZ, CENTRE_HZ, DEPTH), 10 ** (figures.snr_db / 10),
-                      f"u = {DEPTH:g}, fo = {CENTRE_HZ / 1e3:g} kHz", "power")
+    printed = snr.digital_db(SAMPLER_HZ, BAND_HZ, CENTRE_HZ, DEPTH)
+    return Comparison("snr_digital", "SNR of edge quantisation", "eq. 24 with 3/8", "synthetic modulator", "dB",
+                      snr.digital(SAMPLER_HZ, BAND_HZ, CENTRE_HZ, DEPTH, derived=True), 10 ** (figures.snr_db / 10),
+                      f"u = {DEPTH:g}, fo = {CENTRE_HZ / 1e3:g} kHz, where eq. 24 as printed gives {printed:.2f} dB",
+                      "power")
 
 
 # ----------------------------------------------------------------------------
 # Sign-off figures
 # ----------------------------------------------------------------------------
 
-def signoff_values(folder: Path) -> dict:
-    """{(row, corner): value} from a finished signoff run: its report.json and spec/values.csv."""
-    folder = Path(folder)
-    report_path, checks = report_checks(folder)
-    if not isinstance(checks.get("spec"), dict):
-        raise CompareError(f"{report_path} holds no spec check")
-    return spec_values(folder / "spec" / "values.csv")
+def size_predictions(root: Path, design: dict) -> dict:
+    """{row: value} of what nilwatt size prints at tt, in the units of the rows."""
+    comparator = comparator_sizing.predict(comparator_sizing.load_model(root, design), comparator_sizing.NOMINAL)
+    model = integrator_sizing.load_model(root, design)
+    integrator = integrator_sizing.predict(model, integrator_sizing.NOMINAL)
+    window = integrator_sizing.predict(model, WINDOW_CORNER).point.window(WINDOW_DEVICES)
+    return {"hysteresis":              comparator.h * 1e3,
+            "hysteresis_sigma":        comparator.h_sigma * 1e3,
+            "ramp_delay":              comparator.delay * 1e6,
+            "comparator_current":      comparator.current * 1e9,
+            "integrator_gm":           integrator.gm * 1e9,
+            "integrator_offset_sigma": integrator.sigma * 1e3,
+            "integrator_m":            integrator.m,
+            "integrator_cm_level":     integrator.cm_offset,
+            "integrator_current":      integrator.budget.supply * 1e9,
+            "cmfb_unity":              integrator.unity_hz,
+            "cmfb_margin":             integrator.margin,
+            "cmfb_settling":           integrator.settling * 1e3,
+            "integrator_area":         model.area(),
+            "integrator_window":       window.vds * 1e3}
 
 
-def run_values(folder: Path) -> dict:
-    """{(row, corner): value} of a signoff run, or of a signoff sim folder, which writes no report."""
-    folder = Path(folder)
-    if (folder / "report.json").exists() or not (folder / "spec" / "values.csv").exists():
-        return signoff_values(folder)
-    return spec_values(folder / "spec" / "values.csv")
+# Rows of nilwatt size's figures at tt, each with the signoff figure that
+# the sizing module reads for it
+SIZE_ROWS = (
+    ("hysteresis",              "comparator H at tt",                  "signoff comparator bench",     "mV",  "comparator", "h"),
+    ("hysteresis_sigma",        "comparator sigma of H at tt",         "signoff comparator_h samples", "mV",  "comparator", "h_sigma"),
+    ("ramp_delay",              "comparator delay on the ramp at tt",  "signoff comparator bench",     "us",  "comparator", "delay"),
+    ("comparator_current",      "comparator supply current at tt",     "signoff comparator bench",     "nA",  "comparator", "current"),
+    ("integrator_gm",           "integrator Gm at tt",                 "signoff integrator bench",     "nS",  "integrator", "gm"),
+    ("integrator_offset_sigma", "integrator offset sigma at tt",       "signoff integrator bench",     "mV",  "integrator", "sigma"),
+    ("integrator_cm_level",     "output common mode below VDD at tt",  "signoff integrator_cm bench",  "V",   "integrator", "cm_offset"),
+    ("integrator_current",      "integrator supply current at tt",     "signoff integrator_cm bench",  "nA",  "integrator", "current"),
+    ("cmfb_settling",           "common-mode settling to 2 % at tt",   "signoff integrator_cm bench",  "ms",  "integrator", "settling"),
+    ("integrator_area",         "integrator area, routing left out",   "signoff layout figure",        "um2", "integrator", "area"),
+)
 
 
-def spec_values(values_path: Path) -> dict:
-    """{(row, where): value} of one values.csv, as signoff run and signoff sim write it."""
-    values_path = Path(values_path)
-    try:
-        with open(values_path, newline="") as stream:
-            rows = list(csv.DictReader(stream))
-    except FileNotFoundError:
-        raise CompareError(f"{values_path} is missing beside the report") from None
-    except (OSError, UnicodeDecodeError, csv.Error) as error:
-        raise CompareError(f"cannot read {values_path} ({error})") from None
-    found = {}
-    for number, row in enumerate(rows, start=2):
-        try:
-            found[(row["row"], row["where"])] = float(row["value"])
-        except (KeyError, TypeError, ValueError):
-            raise CompareError(f"{values_path}:{number} is not row, where and a number") from None
-    if not found:
-        raise CompareError(f"{values_path} holds no figures")
-    return found
-
-
-def signoff_sample(values: dict, row: str, corner: str):
-    """(where, value) of signoff's sigma of a row's samples at one corner, or None where the run drew none."""
-    found = [(where, value) for (name, where), value in values.items()
-             if name == row and where.startswith(f"{corner}, sigma of ")]
-    if len(found) > 1:
-        raise CompareError(f"the run has {len(found)} sigmas of {row} at {corner}")
-    return found[0] if found else None
-
-
-def signoff_sigma(values: dict, row: str, corner: str) -> float:
-    """signoff's sigma of a row's samples at one corner, or nan where the run drew none."""
-    found = signoff_sample(values, row, corner)
-    return found[1] if found else math.nan
-
-
-def signoff_comparisons(values: dict, design: dict, hysteresis_mv: float = math.nan,
-                        integrator: tuple = (math.nan, math.nan)) -> list:
-    """Rows of the cell figures: nilwatt size's H and integrator, and rows that wait for cells."""
+def signoff_comparisons(run, design: dict, predicted: dict) -> list:
+    """Rows of nilwatt size's figures at tt against the signoff run, and rows that wait for cells."""
     point = design.get("point", {})
-    h = values.get(("comparator_hysteresis", "tt"))
-    quarter = values.get(("comparator_delay_ramp", "tt"))
+    h = run.value("comparator_hysteresis", "tt")
+    quarter = run.value("comparator_delay_ramp", "tt")
     ib, c1 = point.get("ib_na"), point.get("c1_pf")
     fc = math.nan
 
@@ -313,15 +327,15 @@ def signoff_comparisons(values: dict, design: dict, hysteresis_mv: float = math.
     if None not in (h, quarter, ib, c1):
         tau = quarter * 1e-6 - h * 1e-3 * c1 * 1e-12 / (2 * ib * 1e-9)
         fc = period.centre_frequency(h * 1e-3, c1 * 1e-12, ib * 1e-9, tau) / 1e3
-    gm = values.get(("integrator_gm_nominal", "tt"), values.get(("integrator_gm", "tt"), math.nan))
-    return [
-        Comparison("hysteresis", "comparator H at tt", "nilwatt size", "signoff comparator bench", "mV",
-                   hysteresis_mv, h if h is not None else math.nan),
-        Comparison("integrator_gm", "integrator Gm at tt", "nilwatt size", "signoff integrator bench", "nS",
-                   integrator[0], gm),
-        Comparison("integrator_offset_sigma", "integrator offset sigma at tt", "nilwatt size",
-                   "signoff integrator bench", "mV", integrator[1],
-                   signoff_sigma(values, "integrator_offset_mismatch", "tt")),
+
+    comparator = comparator_sizing.signoff_figures(run, comparator_sizing.NOMINAL)
+    integrator = integrator_sizing.signoff_figures(run, integrator_sizing.NOMINAL)
+
+    found = {"comparator": comparator, "integrator": integrator}
+    rows = [Comparison(name, figure, "nilwatt size", source, unit, predicted.get(name, math.nan),
+                       found[cell][key].value)
+            for name, figure, source, unit, cell, key in SIZE_ROWS]
+    return rows + [
         Comparison("centre_frequency", "fc at tt", "eq. 7", "signoff idle bench", "kHz", fc, math.nan),
         Comparison("offset_sigma", "offset sigma", "eq. 29", "signoff offset bench", "mV"),
         Comparison("noise", "input-referred noise", "eqs. 21 and 22", "integrator noise bench", "uV rms"),
@@ -329,27 +343,114 @@ def signoff_comparisons(values: dict, design: dict, hysteresis_mv: float = math.
 
 
 # ----------------------------------------------------------------------------
+# Integrator operating point and loop
+# ----------------------------------------------------------------------------
+
+def broken_integrator(text: str) -> str:
+    """The integrator's netlist as a subcircuit whose sense wells are the ports SP and SN."""
+    lines, moved = [], {"M7A": 0, "M7B": 0, ".subckt": 0, ".ends": 0}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", INTEGRATOR] and words[2:] == list(INTEGRATOR_PORTS):
+            line = " ".join([".subckt", BROKEN, *INTEGRATOR_PORTS, "SP", "SN"])
+            moved[".subckt"] += 1
+        elif words[:2] == [".ends", INTEGRATOR]:
+            line = f".ends {BROKEN}"
+            moved[".ends"] += 1
+        for group, (output, well) in (("M7A", ("OUTP", "SP")), ("M7B", ("OUTN", "SN"))):
+            if words and words[0].upper().startswith(f"X{group}_"):
+                if len(words) < 5 or words[4] != output:
+                    raise CompareError(f"{words[0]} of {INTEGRATOR} has its well on {words[4:5]}, not {output}")
+                line = " ".join([*words[:4], well, *words[5:]])
+                moved[group] += 1
+        lines.append(line)
+    if not all(moved.values()):
+        raise CompareError(f"the netlist of {INTEGRATOR} has no subcircuit with sense devices M7A and M7B on "
+                           f"the ports {' '.join(INTEGRATOR_PORTS)}")
+    return "\n".join(lines) + "\n"
+
+
+def device_sum(text: str, group: str, figure: str) -> str:
+    """An ngspice expression that sums one figure over every instance of a device group."""
+    found = [line.split()[0].lower() for line in text.splitlines()
+             if line.split() and line.split()[0].upper().startswith(f"X{group}_")]
+    if not found:
+        raise CompareError(f"the netlist of {INTEGRATOR} has no instance of {group}")
+    model = {line.split()[0].lower(): line.split()[5] for line in text.splitlines()
+             if line.split() and line.split()[0].lower() in found}
+    return " + ".join(f"@m.xdut.{name}.m{model[name]}[{figure}]" for name in found)
+
+
+def point_values(root: Path, kit, design: dict, corner) -> dict:
+    text = read_text(Path(root) / INTEGRATOR_NETLIST, CompareError, hint="run nilwatt emit first")
+    first = device_sum(text, WINDOW_DEVICES.split("/")[0], "vds").split(" + ")[0]
+    point = design["integrator"]
+    wells = sorted(line.split()[1].removeprefix("well_area_")
+                   for line in read_text(Path(root) / INTEGRATOR_WELLS, CompareError).splitlines()
+                   if line.startswith(".param well_area_"))
+    if not wells:
+        raise CompareError(f"{INTEGRATOR_WELLS.as_posix()} gives no well")
+    return {"header": "\n".join(kit.header(corner)), "vdd": f"{corner.vdd:g}", "ib": f"{design['point']['ib_na']:g}n",
+            "in_offset": f"{point['input_cm_offset_v']:g}", "side": f"{point['c1_side_um']:g}",
+            "netlist": broken_integrator(text), "cell": BROKEN, "wells": wells,
+            "tailed": device_sum(text, "M1A", "id"),
+            "others": f"{device_sum(text, 'M2A', 'id')} + {device_sum(text, 'M3A', 'id')}",
+            "vds": first, "diode_model": kit.root / DIODE_MODEL}
+
+
+def point_comparisons(names, root: Path, kit, design: dict, predicted: dict, pool) -> tuple:
+    """(comparisons, ngspice runs, CPU seconds) of the rows that run the integrator's own deck."""
+    wanted = [name for name in POINT_ROWS if name in names]
+    if not wanted:
+        return [], 0, 0.0
+    corners = corners_of(Path(root) / LIMITS)
+    for name in (integrator_sizing.NOMINAL, WINDOW_CORNER):
+        if name not in corners:
+            raise CompareError(f"{LIMITS.as_posix()} has no corner {name}")
+    jinja = environment(Path(root))
+    points = (integrator_sizing.NOMINAL, WINDOW_CORNER)
+    jobs = [Job(render(jinja, POINT_DECK, point_values(root, kit, design, corners[name])),
+                Path(root) / RUNS / f"integrator_{name}", 10.0) for name in points]
+    results = dict(zip(points, pool.run(jobs)))
+
+    def found(name, figure):
+        values = results[name].values
+        if figure not in values:
+            raise CompareError(f"the integrator run at {name} printed no {figure}")
+        return values[figure]
+
+    nominal = integrator_sizing.NOMINAL
+    rows = {
+        "integrator_m": Comparison("integrator_m", "m of eq. 12 at tt", "nilwatt size", "integrator operating point",
+                                   "", predicted.get("integrator_m", math.nan), found(nominal, "m_share")),
+        "cmfb_unity": Comparison("cmfb_unity", "common-mode loop unity gain at tt", "nilwatt size",
+                                 "integrator loop AC", "Hz", predicted.get("cmfb_unity", math.nan),
+                                 found(nominal, "unity_hz")),
+        "cmfb_margin": Comparison("cmfb_margin", "common-mode loop phase margin at tt", "nilwatt size",
+                                  "integrator loop AC", "deg", predicted.get("cmfb_margin", math.nan),
+                                  found(nominal, "margin_deg")),
+        "integrator_window": Comparison("integrator_window", f"|VDS| of {WINDOW_DEVICES} at {WINDOW_CORNER}",
+                                        "nilwatt size", "integrator operating point", "mV",
+                                        predicted.get("integrator_window", math.nan),
+                                        found(WINDOW_CORNER, "vds_mv")),
+    }
+    return [rows[name] for name in wanted], len(jobs), sum(result.cpu_seconds for result in results.values())
+
+
+# ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
 
-ROWS = ("period_ideal", "period_lossy", "hd3_lossy", "snr_digital", "hysteresis", "integrator_gm",
-        "integrator_offset_sigma", "centre_frequency", "offset_sigma", "noise")
-SIGNOFF_ROWS = ("hysteresis", "integrator_gm", "integrator_offset_sigma", "centre_frequency", "offset_sigma",
-                "noise")
+SIGNOFF_ROWS = ("hysteresis", "hysteresis_sigma", "ramp_delay", "comparator_current", "integrator_gm",
+                "integrator_offset_sigma", "integrator_cm_level", "integrator_current", "cmfb_settling",
+                "integrator_area", "centre_frequency", "offset_sigma", "noise")
+POINT_ROWS   = ("integrator_m", "cmfb_unity", "cmfb_margin", "integrator_window")
+ROWS         = ("period_ideal", "period_lossy", "hd3_lossy", "snr_digital", *SIGNOFF_ROWS, *POINT_ROWS)
 
 
 def listed(path: Path) -> set:
     """Row names that signoff/pending lists as nilwatt:compare:ROW."""
-    try:
-        lines = Path(path).read_text().split("\n")
-    except FileNotFoundError:
-        raise CompareError(f"{path} is missing") from None
-    names = set()
-    for line in lines:
-        words = line.split()
-        if words and words[0].startswith("nilwatt:compare:"):
-            names.add(words[0].split(":", 2)[2])
-    return names
+    return {key.split(":", 2)[2] for key in pending_rows(path) if key.startswith("nilwatt:compare:")}
 
 
 def verdict_lines(comparisons, misses: set) -> tuple:
@@ -385,13 +486,15 @@ def write_doc(comparisons, lines, path: Path = DOC):
     """The comparison table as a datasheet page, written whole or not at all."""
     table = [".. generated by nilwatt compare (src/nilwatt/compare.py); remade by: make compare", "",
              "Predictions beside ngspice", "==========================", "",
-             "The table below gives each prediction of the equation engine beside the",
-             "figure that ngspice made for it, their ratio and the verdict, binding",
-             f"within a factor of {BINDING:g} and stretch within {STRETCH:g}. A row whose",
-             "cell is not built yet is not available and is listed in ``signoff/pending``.",
-             "Every figure comes from the run of ``nilwatt compare`` that wrote this page,",
-             "which ran the behavioural loop and the synthetic modulator itself and read",
-             "the cell figures from the ``signoff run`` before it.", "",
+             "The table below gives each prediction of the equation engine and of",
+             "``nilwatt size`` beside the figure that ngspice made for it, their ratio",
+             f"and the verdict, binding within a factor of {BINDING:g} and stretch within",
+             f"{STRETCH:g}. A row whose cell is not built yet is not available, and it",
+             "stands in ``signoff/pending`` as a missed row does. Every figure comes from",
+             "the run of ``nilwatt compare`` that wrote this page. That run ran the",
+             "behavioural loop, the synthetic modulator and the integrator's operating",
+             "point and common-mode loop itself, and read the cell figures from the",
+             "``signoff run`` before it.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Row", "     - Figure", "     - Equation", "     - Prediction", "     - Simulated figure",
              "     - Ratio", "     - Verdict"]
@@ -405,30 +508,27 @@ def write_doc(comparisons, lines, path: Path = DOC):
 
 
 def compare(root: Path = Path("."), only=(), signoff_run: Path = SIGNOFF_RUN, pending: Path = PENDING,
-            design_path: Path = Path("design/adsm.toml"), workers=None) -> int:
+            design_path: Path = Path("design/adsm.toml"), workers=None, kit_name: str = KIT) -> int:
     names = list(only) or list(ROWS)
     unknown = [name for name in names if name not in ROWS]
     if unknown:
         raise CompareError(f"no comparison {', '.join(unknown)}; there are {', '.join(ROWS)}")
     misses = listed(Path(root) / pending)
 
-    comparisons = []
-    if any(name in SIGNOFF_ROWS for name in names):
-        values = run_values(Path(root) / signoff_run)
+    comparisons, predicted = [], {}
+    if any(name in SIGNOFF_ROWS or name in POINT_ROWS for name in names):
         design = load_design(Path(root) / design_path)
-        hysteresis_mv = math.nan
-        if "hysteresis" in names:
-            from nilwatt.sizing.comparator import nominal_hysteresis
-            hysteresis_mv = nominal_hysteresis(Path(root), design) * 1e3
-        integrator = (math.nan, math.nan)
-        if {"integrator_gm", "integrator_offset_sigma"} & set(names):
-            from nilwatt.sizing.integrator import nominal_figures
-            integrator = nominal_figures(Path(root), design)
-        comparisons += [one for one in signoff_comparisons(values, design, hysteresis_mv, integrator)
-                        if one.name in names]
+        predicted = size_predictions(Path(root), design)
+    if any(name in SIGNOFF_ROWS for name in names):
+        run = read_run(Path(root) / signoff_run)
+        comparisons += [one for one in signoff_comparisons(run, design, predicted) if one.name in names]
     with Pool(workers=workers) as pool:
         found, runs, seconds = loop_comparisons(names, Path(root), pool)
-    comparisons += found
+        comparisons += found
+        if any(name in POINT_ROWS for name in names):
+            found, more, spent = point_comparisons(names, Path(root), load_kit(kit_name), design, predicted, pool)
+            comparisons += found
+            runs, seconds = runs + more, seconds + spent
     if "snr_digital" in names:
         comparisons.append(digital_snr_comparison())
     comparisons.sort(key=lambda one: ROWS.index(one.name))
@@ -436,8 +536,10 @@ def compare(root: Path = Path("."), only=(), signoff_run: Path = SIGNOFF_RUN, pe
     lines, failures = verdict_lines(comparisons, misses)
     for line in lines:
         print(line)
-    if not only:
+    if not only and not failures:
         write_doc(comparisons, lines, Path(root) / DOC)
         print(f"wrote {DOC.as_posix()}")
+    elif not only:
+        print(f"{DOC.as_posix()} left as it was, since {failures} rows fail")
     print(f"compare: {runs} ngspice runs, {seconds / 60:.2f} core-minutes")
     return 1 if failures else 0

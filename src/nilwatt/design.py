@@ -2,6 +2,7 @@
 # design.py    design point and cell tables read from TOML
 # ============================================================================
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -69,10 +70,25 @@ def _merge(mine, theirs, shown, name, where=""):
 # ----------------------------------------------------------------------------
 
 def load_design(path) -> dict:
+    """The design point, whose every value is a finite positive TOML number."""
     table = load_toml(path, follow=False)
     if not table:
-        raise TableError(f"{path} holds no design values")
+        raise TableError(f"{_shown(Path(path))} holds no design values")
+    _check_numbers(table, _shown(Path(path)))
     return table
+
+
+def _check_numbers(table, shown, where=""):
+    for key, value in table.items():
+        place = f"{where}{key}"
+        if isinstance(value, dict):
+            _check_numbers(value, shown, f"{place}.")
+        elif isinstance(value, str):
+            raise TableError(f"{shown}: {place} = {value!r} is not a number; write it without quotes")
+        elif isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise TableError(f"{shown}: {place} = {value!r} is not a number")
+        elif not math.isfinite(value) or value <= 0:
+            raise TableError(f"{shown}: {place} = {value!r} is not a finite positive number")
 
 
 # ----------------------------------------------------------------------------

@@ -4,7 +4,6 @@
 
 import copy
 import hashlib
-import json
 import math
 import re
 import tomllib
@@ -13,34 +12,25 @@ from pathlib import Path
 
 import numpy as np
 
-from nilwatt import NilwattError
-from nilwatt.compare import signoff_values
-from nilwatt.design import CELLS, load_cell, load_design, load_toml
-from nilwatt.devices import DRAIN_VOLTAGES
+from nilwatt.design import CELLS, load_cell, load_design
 from nilwatt.devices.lookup import DeviceTables, pair_av
 from nilwatt.devices.tables import FOLDER, file_name, read_table
+from nilwatt.files import read_text
 from nilwatt.kit import Corner
-from nilwatt.netlist.render import junction, write_atomic
+from nilwatt.netlist.render import junction
+from nilwatt.sizing.model import (COX_F_UM2, GATE_SHARE, LIMITS, MODELS, WINDOW_UT, Figure, Size, SizingError,
+                                  corners_of, density, device_sigma, diode_voltage, number, run_words,
+                                  sizes_of, thermal_voltage)
 
 CELL     = CELLS / "adsm_comparator.toml"
-LIMITS   = Path("signoff/adsm.limits.toml")
 NETLIST  = Path("cells/adsm_comparator.spice")
-MODELS   = {"nfet": "nfet_01v8_lvt", "pfet": "pfet_01v8_lvt"}
 
 NOMINAL  = "tt"
 PRINTED  = ("tt", "ss_cold_low")
 WINDOWED = ("ss_cold_low", "ff_hot_high")
 
-BOLTZMANN_V_PER_K = 8.617333262e-5
-KELVIN            = 273.15
-WINDOW_UT         = 4
 CURRENT_TOLERANCE = 0.10
 MAX_FINGERS       = 400
-
-# A gate in weak inversion shows the oxide in series with the depletion
-# layer, about Cox (n - 1)/n to the body, a quarter of Cox with n near 1.3.
-COX_F_UM2  = 8.5e-15
-GATE_SHARE = 0.25
 
 # zero-bias junction densities of the kit's tt models, F/um2 and F/um
 JUNCTIONS = {"nfet": (1.209e-15, 3.6224e-17), "pfet": (7.6823e-16, 9.152e-17)}
@@ -73,18 +63,9 @@ MIRROR = {"DA": "DB", "GA": "GB", "NA": "NB", "PA": "PB", "OA": "OB", "INP": "IN
 MIRROR.update({value: key for key, value in MIRROR.items()})
 
 
-class SizingError(NilwattError):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # Models
 # ----------------------------------------------------------------------------
-
-def thermal_voltage(temp_c) -> float:
-    """UT = kT/q in V at a temperature in C."""
-    return BOLTZMANN_V_PER_K * (temp_c + KELVIN)
-
 
 def hysteresis(alpha, k, boosted) -> float:
     """H in V of a load of ratio alpha = (W/L)23/(W/L)22 behind a pair of gmb/ID k in 1/V.
@@ -96,11 +77,6 @@ def hysteresis(alpha, k, boosted) -> float:
     if not alpha > 1:
         raise SizingError(f"a load ratio of {alpha:.4g} gives no hysteresis; M23 must be wider than M22")
     return math.log(alpha) / ((2 if boosted else 1) * k)
-
-
-def device_sigma(av_mv_um, width, length) -> float:
-    """Threshold sigma in V of one device, from the fitted pair AV in mV um and W and L in um."""
-    return av_mv_um / math.sqrt(2) / math.sqrt(width * length) * 1e-3
 
 
 def hysteresis_sigma(sigma22, sigma23, k, n, ut, boosted) -> float:
@@ -140,70 +116,10 @@ def supply_current(pair, boost, mirror, servo, pull_up) -> float:
 # Design point
 # ----------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Size:
-    w:     float
-    l:     float
-    nf:    int
-    parts: int = 1
-
-    @property
-    def width(self) -> float:
-        return self.w * self.nf * self.parts
-
-    @property
-    def ratio(self) -> float:
-        return self.width / self.l
-
-    @property
-    def area(self) -> float:
-        return self.width * self.l
-
-
-def sizes_of(design: dict, cell: str = "comparator") -> dict:
-    """{size key: Size} of the cell's [CELL.sizes]."""
-    table = design.get(cell, {}).get("sizes")
-    if not isinstance(table, dict) or not table:
-        raise SizingError(f"the design point has no [{cell}.sizes]")
-    found = {}
-    for key, entry in table.items():
-        try:
-            size = Size(float(entry["w"]), float(entry["l"]), entry["nf"], entry.get("parts", 1))
-        except (KeyError, TypeError, ValueError, AttributeError):
-            raise SizingError(f"[{cell}.sizes] {key} is not w, l, nf and parts") from None
-        if not (size.w > 0 and size.l > 0) or not all(isinstance(count, int) and count > 0
-                                                      for count in (size.nf, size.parts)):
-            raise SizingError(f"[{cell}.sizes] {key} needs positive w and l and whole nf and parts")
-        found[key] = size
-    return found
-
-
-def number(table: dict, key: str, where: str) -> float:
-    value = table.get(key) if isinstance(table, dict) else None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizingError(f"the design point has no number {where}.{key}")
-    return float(value)
-
-
 def targets_of(design: dict) -> tuple:
     """(H in mV, sigma of H in mV) of [comparator.targets]."""
     table = design.get("comparator", {}).get("targets")
     return number(table, "h_mv", "comparator.targets"), number(table, "h_sigma_mv", "comparator.targets")
-
-
-def corners_of(path: Path) -> dict:
-    """{name: Corner} of the limits file."""
-    entries = load_toml(path, follow=False).get("corner")
-    if not isinstance(entries, list) or not entries:
-        raise SizingError(f"{path} lists no [[corner]]")
-    found = {}
-    for entry in entries:
-        try:
-            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-        except (KeyError, TypeError, ValueError):
-            raise SizingError(f"{path}: a [[corner]] lacks name, process, vdd or temp") from None
-        found[corner.name] = corner
-    return found
 
 
 def check_topology(cell: dict) -> dict:
@@ -287,43 +203,6 @@ class Comparator:
 # ----------------------------------------------------------------------------
 # Node voltages
 # ----------------------------------------------------------------------------
-
-def density(tables: DeviceTables, corner: Corner, length, vgs, vds) -> float:
-    """Drain current per um of width at |VGS| and |VDS|.
-
-    Below the tables' lowest |VDS| the current of the lowest row is scaled by
-    the weak-inversion drain factor 1 - exp(-VDS/UT), since the tables are not
-    extrapolated. Above their highest it is held at the highest row.
-    """
-    lowest, highest = DRAIN_VOLTAGES[0], DRAIN_VOLTAGES[-1]
-    found = tables.at("id_w_a_um", corner.process, corner.temp, length, vgs, min(max(vds, lowest), highest))
-    if vds >= lowest:
-        return found
-    ut = thermal_voltage(corner.temp)
-    return found * (1 - math.exp(-max(vds, 0.0) / ut)) / (1 - math.exp(-lowest / ut))
-
-
-def diode_voltage(tables: DeviceTables, corner: Corner, devices, current) -> tuple:
-    """(|VGS|, rail) of a diode node whose devices [(Size)] carry current together.
-
-    The rail is "" where the node lies inside the supply, else "low" or "high"
-    where the node is clamped at that end.
-    """
-    gates = tables.gm_id.values["vgs_v"]
-    low, high = max(gates[0], 0.0), min(gates[-1], corner.vdd)
-
-    def carried(vgs):
-        return sum(size.width * density(tables, corner, size.l, vgs, vgs) for size in devices)
-
-    if current <= carried(low):
-        return low, "low"
-    if current >= carried(high):
-        return high, "high"
-    for _ in range(60):
-        middle = (low + high) / 2
-        low, high = (middle, high) if carried(middle) < current else (low, middle)
-    return (low + high) / 2, ""
-
 
 def pair_gate(tables: DeviceTables, corner: Corner, length, per_um, offset) -> tuple:
     """(|VGS|, rail) at which a pair device with its well offset below its source carries per_um A/um.
@@ -580,10 +459,10 @@ def rewrite_load(text: str, counts: dict) -> str:
     return "\n".join(lines)
 
 
-def write_load(path: Path, load: Load) -> bool:
-    """Write the load's finger counts into the design point; False where it holds them already."""
+def load_text(path: Path, load: Load):
+    """The design point's text with the load's finger counts, or None where it holds them already."""
     path = Path(path)
-    text = path.read_text()
+    text = read_text(path, SizingError)
     counts = {key: size.nf for key, size in load.sizes.items()}
     changed = rewrite_load(text, counts)
     try:
@@ -592,83 +471,41 @@ def write_load(path: Path, load: Load) -> bool:
         raise SizingError(f"rewriting {path} would leave it without valid [comparator.sizes]") from None
     if any(entries[key]["nf"] != count for key, count in counts.items()):
         raise SizingError(f"rewriting {path} did not give the chosen finger counts")
-    if changed == text:
-        return False
-    write_atomic({path: changed})
-    return True
+    return None if changed == text else changed
 
 
 # ----------------------------------------------------------------------------
 # Sign-off figures
 # ----------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Figure:
-    value:  float = math.nan
-    reason: str   = ""
-
-    def shown(self, unit: str, digits: str = ".3g") -> str:
-        if math.isfinite(self.value):
-            return f"{self.value:{digits}} {unit}" + (f" ({self.reason})" if self.reason else "")
-        return self.reason
-
-
-def signoff_figures(folder: Path, corner: str) -> dict:
-    """{figure: Figure} of one corner, each a value or the words that say why there is none."""
-    try:
-        values = signoff_values(folder)
-    except NilwattError as error:
-        reason = f"not available: {error}"
-        return {name: Figure(reason=reason) for name in ("h", "h_sigma", "delay", "current")}
+def signoff_figures(run, corner: str) -> dict:
+    """{figure: Figure} of one corner from a read run, each a value or the words that say why there is none."""
+    names = ("h", "h_sigma", "delay", "current")
+    if run is None:
+        return {name: Figure(reason="no signoff run read") for name in names}
 
     def row(name):
-        if (name, corner) in values:
-            return Figure(values[(name, corner)])
-        return Figure(reason=f"not available: the run has no {name} at {corner}")
+        value = run.value(name, corner)
+        if value is None:
+            return Figure(reason=f"not in this run: it has no {name} at {corner}")
+        return Figure(value)
 
-    samples = [value for (name, where), value in values.items()
-               if name == MISMATCH_ROW and where.startswith(f"{corner} sample ")]
+    samples = run.samples(MISMATCH_ROW, corner)
     if len(samples) >= 2:
         sigma = Figure(float(np.std(samples, ddof=1)), f"{len(samples)} samples")
-    elif any(name == MISMATCH_ROW for name, _ in values):
-        sigma = Figure(reason=f"not run: {MISMATCH_ROW} has {len(samples)} samples at {corner}")
     else:
-        sigma = Figure(reason=f"not available: the run has no {MISMATCH_ROW}")
-    delay = ramp_figure(folder, corner)
+        sigma = Figure(reason=f"not in this run: {MISMATCH_ROW} has {len(samples)} samples at {corner}")
+    delay = run.printed("comparator", corner, RAMP_FIGURE)
+    delay = Figure(delay) if delay is not None else Figure(reason=f"not in this run: no comparator run at {corner}")
     return {"h": row(H_ROW), "h_sigma": sigma, "delay": delay, "current": row(CURRENT_ROW)}
 
 
-def ramp_figure(folder: Path, corner: str) -> Figure:
-    """The ramp delay that the comparator bench's post script printed at one corner.
-
-    No row judges the delay alone, so it is read from the post script's log
-    of the run at that corner.
-    """
-    log = Path(folder) / "spec" / "comparator" / corner / "post.log"
-    try:
-        text = log.read_text(errors="replace")
-    except OSError:
-        return Figure(reason=f"not available: the run has no {log.relative_to(folder).as_posix()}")
-    found = re.findall(rf"^{RAMP_FIGURE}\s*=\s*(\S+)\s*$", text, flags=re.M)
-    if len(found) != 1:
-        return Figure(reason=f"not available: {log.name} prints {RAMP_FIGURE} {len(found)} times")
-    try:
-        value = float(found[0])
-    except ValueError:
-        return Figure(reason=f"not available: {log.name} prints {RAMP_FIGURE} = {found[0]}")
-    if not (math.isfinite(value) and value > 0):
-        return Figure(reason=f"not available: {log.name} prints {RAMP_FIGURE} = {found[0]}")
-    return Figure(value)
-
-
-def netlist_note(folder: Path, root: Path) -> str:
+def netlist_note(run, root: Path) -> str:
     """Words on whether the run simulated the netlist now in the tree, or "" where it did."""
-    try:
-        inputs = json.loads((Path(folder) / "report.json").read_text()).get("inputs")
-    except (OSError, UnicodeDecodeError, ValueError, AttributeError):
+    if run is None or run.kind != "run":
         return ""
-    recorded = inputs.get(NETLIST.as_posix()) if isinstance(inputs, dict) else None
-    if not isinstance(recorded, str):
+    recorded = run.inputs.get(NETLIST.as_posix())
+    if recorded is None:
         return f"the report records no hash of {NETLIST.as_posix()}, so it cannot say which sizes it ran"
     try:
         present = hashlib.sha256((Path(root) / NETLIST).read_bytes()).hexdigest()
@@ -751,8 +588,12 @@ def nominal_hysteresis(root: Path, design: dict) -> float:
     return predict(load_model(root, design), NOMINAL).h
 
 
-def size(root: Path, design_path: Path, signoff_run: Path, check: bool = False) -> int:
-    """Size the load, write it unless checking, and print the predictions and windows."""
+def size(root: Path, design_path: Path, run, check: bool = False) -> tuple:
+    """(status, {path: text}) of the load, its predictions beside a read run, and the windows.
+
+    The caller writes the returned design text, so that a later failure of
+    the command leaves the design point as it was.
+    """
     root = Path(root)
     path = root / design_path
     design = load_design(path)
@@ -770,28 +611,29 @@ def size(root: Path, design_path: Path, signoff_run: Path, check: bool = False) 
           + " and ".join(f"{key} {count} fingers" for key, count in chosen.items())
           + f", which give {load.h_sigma * 1e3:.3g} mV")
     shown = Path(design_path).as_posix()
-    status = 0
+    status, writes = 0, {}
+    changed = None if check else load_text(path, load)
     if check and held != chosen:
         print(f"{shown} holds " + " and ".join(f"{key} {count} fingers" for key, count in held.items())
               + ", not the load that the targets give; the figures below are of the load it holds")
         status = 1
     elif check:
         print(f"{shown} holds this load")
-    elif write_load(path, load):
-        print(f"wrote {shown}")
-        model = load_model(root, load_design(path))
+    elif changed is not None:
+        print(f"{shown} takes this load; the figures below are of it")
+        writes[path] = changed
+        model = load_model(root, tomllib.loads(changed))
     else:
         print(f"{shown} holds this load already")
 
     # predictions beside ngspice
-    folder = root / signoff_run
     print()
-    print(f"Predictions beside ngspice ({Path(signoff_run).as_posix()})")
-    note = netlist_note(folder, root)
+    print(f"Predictions beside ngspice ({run_words(run, root)})")
+    note = netlist_note(run, root)
     if note:
         print(f"note: {note}")
     predictions = {name: predict(model, name) for name in PRINTED}
-    for line in prediction_lines(predictions, {name: signoff_figures(folder, name) for name in PRINTED}):
+    for line in prediction_lines(predictions, {name: signoff_figures(run, name) for name in PRINTED}):
         print(line)
 
     # windows
@@ -801,4 +643,5 @@ def size(root: Path, design_path: Path, signoff_run: Path, check: bool = False) 
     for name in WINDOWED:
         for line in window_lines(solve(model, name)):
             print(line)
-    return status
+    return status, writes
+

@@ -6,15 +6,12 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from nilwatt import NilwattError
-from nilwatt.compare import CompareError, run_values, signoff_sample
 from nilwatt.design import CELLS, load_cell, load_design
 from nilwatt.devices.lookup import DeviceTables, pair_av
 from nilwatt.devices.tables import FOLDER
 from nilwatt.netlist.render import junction
-from nilwatt.sizing.comparator import (COX_F_UM2, GATE_SHARE, LIMITS, MODELS, WINDOW_UT, Figure, Size,
-                                       SizingError, corners_of, density, diode_voltage, number, sizes_of,
-                                       thermal_voltage)
+from nilwatt.sizing.model import (COX_F_UM2, GATE_SHARE, LIMITS, MODELS, WINDOW_UT, Figure, Size, SizingError,
+                                  corners_of, density, diode_voltage, number, run_words, sizes_of, thermal_voltage)
 
 CELL = CELLS / "adsm_integrator.toml"
 GDS  = Path("build/gds/adsm_integrator.gds")
@@ -29,6 +26,8 @@ M_TARGET   = 1 / 3
 BUDGET_IB  = (12.0, 16.0)
 CMFB_IB    = 4.0
 SETTLE_TO  = 0.02
+
+BUDGET_ROWS = ("integrator_budget", "cmfb_budget")
 
 # The body table holds |VSB| from -0.2 to 0.4 V at a |VDS| of 0.2 V.
 FORWARD_LIMIT = 0.2
@@ -516,54 +515,29 @@ def predict(model: Integrator, corner_name: str) -> Prediction:
 # Sign-off figures
 # ----------------------------------------------------------------------------
 
-def sample_sigma(values: dict, row: str, corner: str) -> Figure:
-    """signoff's sigma of a row's samples at one corner, or the words that say why there is none."""
-    try:
-        found = signoff_sample(values, row, corner)
-    except CompareError as error:
-        raise SizingError(str(error)) from None
-    if found:
-        where, value = found
-        return Figure(value, where.split(", ", 1)[1])
-    return Figure(reason=f"not run: the run has no samples of {row} at {corner}")
-
-
-def signoff_figures(folder: Path, corner: str) -> dict:
-    """{figure: Figure} of one corner, each a value or the words that say why there is none."""
+def signoff_figures(run, corner: str) -> dict:
+    """{figure: Figure} of one corner from a read run, each a value or the words that say why there is none."""
     names = ("gm", "gain", "cm_offset", "current", "settling", "sigma", "area")
-    if not (Path(folder) / "report.json").exists() and not (Path(folder) / "spec" / "values.csv").exists():
-        return {name: Figure(reason=f"not run: {Path(folder).as_posix()} holds no signoff run") for name in names}
-    try:
-        values = run_values(folder)
-    except NilwattError as error:
-        return {name: Figure(reason=f"not available: {error}") for name in names}
+    if run is None:
+        return {name: Figure(reason="no signoff run read") for name in names}
 
     def row(*rows):
         for name in rows:
-            if (name, corner) in values:
-                return Figure(values[(name, corner)])
-        return Figure(reason=f"not run: the run has no {rows[0]} at {corner}")
+            value = run.value(name, corner)
+            if value is not None:
+                return Figure(value)
+        return Figure(reason=f"not in this run: it has no {rows[0]} at {corner}")
 
+    sigma = run.sigma(MISMATCH_ROW, corner)
+    sigma = Figure(sigma[1], sigma[0]) if sigma else Figure(reason=f"not in this run: it has no samples of "
+                                                                   f"{MISMATCH_ROW} at {corner}")
+    if run.kind != "run":
+        area = Figure(reason="not in a signoff sim folder, which records no area")
+    else:
+        value = run.figure(AREA_FIGURE)
+        area = Figure(value) if value is not None else Figure(reason=f"not in this run: it records no {AREA_FIGURE}")
     return {"gm": row(*GM_ROWS), "gain": row(GAIN_ROW), "cm_offset": row(CM_ROW), "current": row(*CURRENT_ROWS),
-            "settling": row(SETTLING_ROW), "sigma": sample_sigma(values, MISMATCH_ROW, corner),
-            "area": report_area(folder)}
-
-
-def report_area(folder: Path) -> Figure:
-    """The cell's area that the run's report records, from its layout."""
-    import json
-
-    path = Path(folder) / "report.json"
-    try:
-        figures = json.loads(path.read_text()).get("figures")
-    except FileNotFoundError:
-        return Figure(reason="not run: the run has no report.json")
-    except (OSError, UnicodeDecodeError, ValueError, AttributeError) as error:
-        return Figure(reason=f"not available: {path} does not read ({error})")
-    value = figures.get(AREA_FIGURE) if isinstance(figures, dict) else None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        return Figure(reason=f"not run: the report records no {AREA_FIGURE}")
-    return Figure(float(value))
+            "settling": row(SETTLING_ROW), "sigma": sigma, "area": area}
 
 
 # ----------------------------------------------------------------------------
@@ -679,20 +653,42 @@ def nominal_figures(root: Path, design: dict) -> tuple:
     return prediction.gm * 1e9, prediction.sigma * 1e3
 
 
-def size(root: Path, design_path: Path, signoff_run: Path) -> int:
-    """Print the integrator's predictions beside ngspice, its budget, loop, offset, area and windows."""
+def budget_status(model: Integrator, prediction: Prediction, pending: dict) -> tuple:
+    """(lines, status) of the budget rows against signoff/pending.
+
+    An integrator or CMFB supply outside its allocation of the architecture's
+    section 7.6 fails unless signoff/pending lists it with its figure, and a
+    listed row whose supply lies inside fails as stale.
+    """
+    inside = dict(zip(BUDGET_ROWS, within_budget(prediction.budget, model.ib)))
+    lines, status = [], 0
+    for row, met in inside.items():
+        key = f"nilwatt:sizing:{row}"
+        if not met and key not in pending:
+            lines.append(f"{key}: outside its allocation and not listed in signoff/pending")
+            status = 1
+        elif not met:
+            lines.append(f"{key}: outside its allocation, listed")
+        elif key in pending:
+            lines.append(f"{key}: inside its allocation, but still listed in signoff/pending")
+            status = 1
+    return lines, status
+
+
+def size(root: Path, design_path: Path, run, pending: dict) -> int:
+    """Print the integrator's predictions beside a read run, its budget, loop, offset, area and windows."""
     root = Path(root)
     model = load_model(root, load_design(root / design_path))
-    folder = root / signoff_run
     predictions = {name: predict(model, name) for name in PRINTED}
-    figures = {name: signoff_figures(folder, name) for name in PRINTED}
+    figures = {name: signoff_figures(run, name) for name in PRINTED}
     nominal = predictions[NOMINAL]
+    budget, status = budget_status(model, nominal, pending)
 
-    print(f"Integrator predictions beside ngspice ({Path(signoff_run).as_posix()})")
+    print(f"Integrator predictions beside ngspice ({run_words(run, root)})")
     for line in prediction_lines(model, predictions, figures):
         print(line)
     print()
-    for line in target_lines(model, nominal) + loop_lines(nominal) + offset_lines(nominal):
+    for line in target_lines(model, nominal) + budget + loop_lines(nominal) + offset_lines(nominal):
         print(line)
     for line in area_lines(model, root, figures[NOMINAL]["area"]):
         print(line)
@@ -703,4 +699,4 @@ def size(root: Path, design_path: Path, signoff_run: Path) -> int:
     for name in WINDOWED:
         for line in window_lines(predictions[name].point):
             print(line)
-    return 0
+    return status

@@ -59,10 +59,14 @@ saying whether the schematic meets it. It is not a sign-off.
 `make test` runs what CI runs: it builds every netlist and layout from
 source, regenerates a short subset of the device tables and compares it with
 the committed ones within 1 %, runs the tests, runs
-`signoff run signoff/adsm.toml` whole, prints `signoff/pending` and the
-core-minutes that each bench and check took, sets the equation engine's
-predictions beside ngspice in `doc/compare.rst`, and fails when signoff,
-the budget or the comparison fails.
+`signoff run signoff/adsm.toml` whole, prints `signoff/pending`, holds the
+run's ngspice runs and data rows against the allocation in
+`signoff/budget.toml`, sets the equation engine's and `nilwatt size`'s
+predictions beside ngspice, and fails when signoff, the budget or the
+comparison fails. The budget gates on those counts only. It prints the
+core-minutes beside them as a figure, since a time measured on a shared
+machine moves with its load. `nilwatt compare` rewrites `doc/compare.rst`
+only when every row passes or is listed.
 
     make test
 
@@ -72,8 +76,11 @@ prints its predictions of H, the spread of H, the ramp delay and the supply
 current beside the figures of signoff's last run, with a window table of
 every device at ss_cold_low and ff_hot_high. It then prints the
 integrator's Gm, m, branch currents, common-mode loop, offset sigma and
-area beside the same run, with the integrator's window table.
-`doc/sizing.rst` describes its models.
+area beside the same run, with the integrator's window table. It fails on a
+run folder that is missing or damaged, and on a supply outside its
+allocation that `signoff/pending` does not list. `--signoff` names another
+run folder, `--pending` another list of open items, and `--no-run` prints
+the predictions alone. `doc/sizing.rst` describes its models.
 
     make size
 
