@@ -2,6 +2,7 @@
 # test_sizing_integrator.py    integrator predictions, windows and compare rows
 # ============================================================================
 
+import dataclasses
 import math
 import shutil
 from pathlib import Path
@@ -14,7 +15,7 @@ from nilwatt.compare import CompareError, Comparison
 from nilwatt.design import load_cell, load_design
 from nilwatt.sizing import integrator as sizing
 from nilwatt.results import ResultsError, Run, read_run
-from nilwatt.sizing.model import Size, SizingError
+from nilwatt.sizing.model import Figure, Size, SizingError
 from nilwatt.sizing.integrator import (Budget, Window, footprint, loop_frequency, offset_sigma, phase_margin,
                                        settling_time, tailed_share, transconductance, within_budget)
 
@@ -134,10 +135,14 @@ def test_bisection_in_both_directions():
 def test_source_node_of_unequal_wells_in_both_orders(model):
     pfet, corner = model.tables["pfet"], model.corner("tt")
     size = model.size("M1RA")
-    members = [(size, 0.40), (size, 0.38)]
+    members = [(size, 0.40, 0.0), (size, 0.38, 0.0)]
     found = sizing.source_node(pfet, corner, 0.33, members, 3e-9)
     assert found == sizing.source_node(pfet, corner, 0.33, members[::-1], 3e-9)
     assert found[1] == "" and 0.33 < found[0] < 0.45
+
+    # a threshold 5 mV higher on both needs the source about 5 mV higher
+    raised = sizing.source_node(pfet, corner, 0.33, [(size, 0.40, 5e-3), (size, 0.38, 5e-3)], 3e-9)
+    assert 2.5e-3 < raised[0] - found[0] < 7.5e-3
 
 
 # ----------------------------------------------------------------------------
@@ -310,3 +315,44 @@ def test_budget_against_the_open_items(model, listed, status, words):
     lines, found = sizing.budget_status(model, nominal, {f"nilwatt:sizing:{row}": "figure" for row in listed})
     assert found == status
     assert any(line.startswith(words) for line in lines)
+
+
+# ----------------------------------------------------------------------------
+# Level spread and offset budget
+# ----------------------------------------------------------------------------
+
+def test_level_terms_shift_each_device_by_its_own_sigma(model):
+    terms = sizing.level_terms(model, "tt")
+    assert set(terms) == {sizing.label(name) for name in sizing.TOPOLOGY}
+
+    # a twin pair moves both sides in the model, and its sides are independent
+    corner = model.corner("tt")
+    av = sizing.pair_av(sizing.MODELS["nfet"], corner.process, corner.temp, model.folder)
+    sigma = sizing.device_sigma(av, model.size("M5A").width, model.size("M5A").l)
+    base = sizing.solve(model, "tt").nodes["OUTP"]
+    moved = sizing.solve(model, "tt", {"M5A": sigma}).nodes["OUTP"]
+    assert terms["M5A/B"] == pytest.approx(abs(moved - base) / math.sqrt(2), rel=1e-12)
+    assert terms["M5A/B"] > 0
+
+
+def prediction_at(model, sigma, gain):
+    return dataclasses.replace(sizing.predict(model, "tt"), sigma=sigma, gain=gain)
+
+
+@pytest.mark.parametrize("first, second", [((2e-3, 20.0), (1e-3, 10.0)), ((1e-3, 10.0), (2e-3, 20.0))])
+def test_offset_budget_picks_the_worst_corner_in_either_order(model, first, second):
+    predictions = {"tt": prediction_at(model, *first), "ff_hot_high": prediction_at(model, *second)}
+    figures = {name: {"comparator_sigma": Figure(10.0)} for name in predictions}
+    lines = sizing.budget_lines(predictions, figures)
+
+    # 2 mV with 10 mV over 20 against 1 mV with 10 mV over 10
+    worst = "tt" if first[0] == 2e-3 else "ff_hot_high"
+    assert lines[-1] == f"  worst at {worst}: {math.hypot(2, 0.5):.3g} mV, within the target"
+
+
+def test_offset_budget_just_past_its_target(model):
+    predictions = {"tt": prediction_at(model, 2.4e-3, 14.0)}
+    lines = sizing.budget_lines(predictions, {"tt": {"comparator_sigma": Figure(10.0)}})
+    assert lines[-1].endswith("OUT of the target")
+    lines = sizing.budget_lines(predictions, {"tt": {"comparator_sigma": Figure(reason="no signoff run read")}})
+    assert lines[-1].endswith("comparator sigma no signoff run read")

@@ -296,22 +296,26 @@ def size_predictions(root: Path, design: dict) -> dict:
             "cmfb_margin":             integrator.margin,
             "cmfb_settling":           integrator.settling * 1e3,
             "integrator_area":         model.area(),
+            "integrator_gain_loop":    integrator.gain,
+            "integrator_level_sigma":  integrator.level_sigma * 1e3,
             "integrator_window":       window.vds * 1e3}
 
 
 # Rows of nilwatt size's figures at tt, each with the signoff figure that
 # the sizing module reads for it
 SIZE_ROWS = (
-    ("hysteresis",              "comparator H at tt",                  "signoff comparator bench",     "mV",  "comparator", "h"),
-    ("hysteresis_sigma",        "comparator sigma of H at tt",         "signoff comparator_h samples", "mV",  "comparator", "h_sigma"),
-    ("ramp_delay",              "comparator delay on the ramp at tt",  "signoff comparator bench",     "us",  "comparator", "delay"),
-    ("comparator_current",      "comparator supply current at tt",     "signoff comparator bench",     "nA",  "comparator", "current"),
-    ("integrator_gm",           "integrator Gm at tt",                 "signoff integrator bench",     "nS",  "integrator", "gm"),
-    ("integrator_offset_sigma", "integrator offset sigma at tt",       "signoff integrator bench",     "mV",  "integrator", "sigma"),
-    ("integrator_cm_level",     "output common mode below VDD at tt",  "signoff integrator_cm bench",  "V",   "integrator", "cm_offset"),
-    ("integrator_current",      "integrator supply current at tt",     "signoff integrator_cm bench",  "nA",  "integrator", "current"),
-    ("cmfb_settling",           "common-mode settling to 2 % at tt",   "signoff integrator_cm bench",  "ms",  "integrator", "settling"),
-    ("integrator_area",         "integrator area, routing left out",   "signoff layout figure",        "um2", "integrator", "area"),
+    ("hysteresis",               "comparator H at tt",                  "signoff comparator bench",         "mV",   "comparator", "h"),
+    ("hysteresis_sigma",         "comparator sigma of H at tt",         "signoff comparator_h samples",     "mV",   "comparator", "h_sigma"),
+    ("ramp_delay",               "comparator delay on the ramp at tt",  "signoff comparator bench",         "us",   "comparator", "delay"),
+    ("comparator_current",       "comparator supply current at tt",     "signoff comparator bench",         "nA",   "comparator", "current"),
+    ("integrator_gm",            "integrator Gm at tt",                 "signoff integrator bench",         "nS",   "integrator", "gm"),
+    ("integrator_offset_sigma",  "integrator offset sigma at tt",       "signoff integrator bench",         "mV",   "integrator", "sigma"),
+    ("integrator_cm_level",      "output common mode below VDD at tt",  "signoff integrator_cm bench",      "V",    "integrator", "cm_offset"),
+    ("integrator_current",       "integrator supply current at tt",     "signoff integrator_cm bench",      "nA",   "integrator", "current"),
+    ("cmfb_settling",            "common-mode settling to 2 % at tt",   "signoff integrator_cm bench",      "ms",   "integrator", "settling"),
+    ("integrator_area",          "integrator area, routing left out",   "signoff layout figure",            "um2",  "integrator", "area"),
+    ("integrator_gain_loop",     "in-loop DC gain at tt",               "signoff integrator_loop bench",    "",     "integrator", "gain_loop"),
+    ("integrator_level_sigma",   "output level sigma at tt",            "signoff integrator_loop samples",  "mV",   "integrator", "level_sigma"),
 )
 
 
@@ -443,7 +447,8 @@ def point_comparisons(names, root: Path, kit, design: dict, predicted: dict, poo
 
 SIGNOFF_ROWS = ("hysteresis", "hysteresis_sigma", "ramp_delay", "comparator_current", "integrator_gm",
                 "integrator_offset_sigma", "integrator_cm_level", "integrator_current", "cmfb_settling",
-                "integrator_area", "centre_frequency", "offset_sigma", "noise")
+                "integrator_area", "integrator_gain_loop", "integrator_level_sigma", "centre_frequency",
+                "offset_sigma", "noise")
 POINT_ROWS   = ("integrator_m", "cmfb_unity", "cmfb_margin", "integrator_window")
 ROWS         = ("period_ideal", "period_lossy", "hd3_lossy", "snr_digital", *SIGNOFF_ROWS, *POINT_ROWS)
 

@@ -20,7 +20,7 @@ from nilwatt.kit import Corner
 from nilwatt.netlist.render import junction
 from nilwatt.sizing.model import (COX_F_UM2, GATE_SHARE, LIMITS, MODELS, WINDOW_UT, Figure, Size, SizingError,
                                   corners_of, density, device_sigma, diode_voltage, number, run_words,
-                                  sizes_of, thermal_voltage)
+                                  sizes_of, slope_factor, thermal_voltage)
 
 CELL     = CELLS / "adsm_comparator.toml"
 NETLIST  = Path("cells/adsm_comparator.spice")
@@ -176,15 +176,7 @@ class Comparator:
         return other
 
     def slope_factor(self, kind, corner: Corner, length) -> float:
-        """n of a device at one corner, interpolated in log L between the table's lengths."""
-        rows = sorted((row["l_um"], row["n"]) for row in self.slopes
-                      if row["device"] == MODELS[kind] and row["process"] == corner.process
-                      and row["temp_c"] == corner.temp)
-        if not rows or not rows[0][0] - 1e-9 <= length <= rows[-1][0] + 1e-9:
-            raise SizingError(f"the slope factor table has no {MODELS[kind]} at {corner.process}, {corner.temp:g} C "
-                              f"and L {length:g} um")
-        lengths, values = zip(*rows)
-        return float(np.interp(math.log(length), np.log(lengths), values))
+        return slope_factor(self.slopes, kind, corner, length)
 
     def latch_capacitance(self) -> float:
         """C of DA in F: a share of the gate oxide of each gate on it and the drawn junction of each drain."""

@@ -2,16 +2,20 @@
 # integrator.py    integrator predictions, budget and bias windows
 # ============================================================================
 
+import dataclasses
 import math
+import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
 from nilwatt.design import CELLS, load_cell, load_design
 from nilwatt.devices.lookup import DeviceTables, pair_av
-from nilwatt.devices.tables import FOLDER
+from nilwatt.devices.tables import FOLDER, file_name, read_table
+from nilwatt.equations import offset
 from nilwatt.netlist.render import junction
 from nilwatt.sizing.model import (COX_F_UM2, GATE_SHARE, LIMITS, MODELS, WINDOW_UT, Figure, Size, SizingError,
-                                  corners_of, density, diode_voltage, number, run_words, sizes_of, thermal_voltage)
+                                  corners_of, density, device_sigma, diode_voltage, number, run_words, sizes_of,
+                                  slope_factor, thermal_voltage)
 
 CELL = CELLS / "adsm_integrator.toml"
 GDS  = Path("build/gds/adsm_integrator.gds")
@@ -41,6 +45,9 @@ CURRENT_ROWS = ("integrator_current_nominal", "integrator_current")
 SETTLING_ROW = "integrator_cm_settling"
 MISMATCH_ROW = "integrator_offset_mismatch"
 AREA_FIGURE  = "adsm_integrator.area_um2"
+LOOP_GAIN_ROW  = "integrator_gain_loop"
+LEVEL_ROW      = "integrator_level_mismatch"
+COMPARATOR_ROW = "comparator_offset_mismatch"
 
 # Side A of each device as the models assume it: kind, drain, gate, source
 # and bulk. Side B is its mirror, and a device without a twin has none.
@@ -215,9 +222,13 @@ class Integrator:
         self.corners = corners
         self.folder = Path(folder)
         self.tables = {kind: DeviceTables(model, self.folder) for kind, model in MODELS.items()}
+        self.slopes = read_table(self.folder / file_name("slope_factor"), "slope_factor")
 
     def size(self, name: str) -> Size:
         return self.sizes[self.devices[name]["size"]]
+
+    def slope_factor(self, kind, corner, length) -> float:
+        return slope_factor(self.slopes, kind, corner, length)
 
     def ratio(self, one: str, other: str) -> float:
         return self.size(one).ratio / self.size(other).ratio
@@ -264,14 +275,18 @@ def bisect(carried, low, high, current, rising=True) -> tuple:
 
 
 def source_node(tables, corner, gate, members, current) -> tuple:
-    """(source voltage, rail) of a loop-held source node whose pfets [(Size, well)] carry current."""
-    wells = [well for _, well in members]
+    """(source voltage, rail) of a loop-held source node whose pfets [(Size, well, shift)] carry current.
+
+    shift is a rise of the device's threshold in V, which takes as much off
+    its |VGS|.
+    """
+    wells = [well for _, well, _ in members]
     low = max(gate, max(wells) - REVERSE_LIMIT)
     high = min(corner.vdd, min(wells) + FORWARD_LIMIT, gate + 0.6)
 
     def carried(source):
-        return sum(size.width * well_density(tables, corner, size.l, source - gate, well - source)
-                   for size, well in members)
+        return sum(size.width * well_density(tables, corner, size.l, max(source - gate - shift, 0.0), well - source)
+                   for size, well, shift in members)
 
     return bisect(carried, low, high, current)
 
@@ -327,13 +342,28 @@ class OperatingPoint:
         return next(row for row in self.windows if row.devices == devices)
 
 
-def solve(model: Integrator, corner_name: str) -> OperatingPoint:
-    """Node voltages, currents and windows of one corner at zero input, from the tables."""
+def solve(model: Integrator, corner_name: str, shifts=None) -> OperatingPoint:
+    """Node voltages, currents and windows of one corner at zero input, from the tables.
+
+    shifts raises the threshold of named devices by so many V, on both sides
+    where a device has a twin, for the spread of the level under mismatch.
+    A mirror's copy then changes by exp(-shift/(n UT)).
+    """
     corner = model.corner(corner_name)
     nfet, pfet = model.tables["nfet"], model.tables["pfet"]
-    size, ratio, vdd, ut = model.size, model.ratio, corner.vdd, thermal_voltage(corner.temp)
+    size, vdd, ut = model.size, corner.vdd, thermal_voltage(corner.temp)
     inputs = vdd - model.input_offset
+    shifts = shifts or {}
     rails = {}
+
+    def strength(name):
+        shift = shifts.get(name, 0.0)
+        if not shift:
+            return 1.0
+        return math.exp(-shift / (model.slope_factor(model.devices[name]["kind"], corner, size(name).l) * ut))
+
+    def ratio(copy, reference):
+        return model.ratio(copy, reference) * strength(copy) / strength(reference)
 
     # copies of IB, each loop's mirror ratio taken out
     i_g3 = model.ib * ratio("MK3", "MIB")
@@ -342,13 +372,15 @@ def solve(model: Integrator, corner_name: str) -> OperatingPoint:
 
     # gate reference and the two source nodes
     vsg3, rails["G3"] = diode_voltage(pfet, corner, [size("M3R")], i_g3)
-    g3 = vdd - vsg3
-    s, rails["S"] = source_node(pfet, corner, g3, [(size("M3S"), vdd)], i_x)
-    s1, rails["S1"] = source_node(pfet, corner, g3, [(size("M1RA"), inputs), (size("M1RB"), inputs)], i_y)
+    g3 = vdd - vsg3 - shifts.get("M3R", 0.0)
+    s, rails["S"] = source_node(pfet, corner, g3, [(size("M3S"), vdd, shifts.get("M3S", 0.0))], i_x)
+    s1, rails["S1"] = source_node(pfet, corner, g3, [(size("M1RA"), inputs, shifts.get("M1RA", 0.0)),
+                                                      (size("M1RB"), inputs, shifts.get("M1RA", 0.0))], i_y)
 
     # transconductor, bleed and output branch
     def on_source(name, source, well, figure="id_w_a_um"):
-        value = well_density(pfet, corner, size(name).l, source - g3, well - source, figure)
+        vsg = max(source - g3 - shifts.get(name, 0.0), 0.0)
+        value = well_density(pfet, corner, size(name).l, vsg, well - source, figure)
         return value * size(name).width if figure == "id_w_a_um" else value
 
     currents = {"MIB": model.ib, "MK3": i_g3, "M3R": i_g3, "MKY": i_y * ratio("MZY", "MNY") * ratio("MPY", "MPZY"),
@@ -449,6 +481,12 @@ class Prediction:
     settling:  float
     sigma:     float
     terms:     dict
+    gain:      float = math.nan
+    level:     dict  = None
+
+    @property
+    def level_sigma(self) -> float:
+        return math.sqrt(sum(value ** 2 for value in self.level.values()))
 
 
 def budget_of(point: OperatingPoint) -> Budget:
@@ -480,6 +518,53 @@ def offset_terms(model: Integrator, point: OperatingPoint) -> dict:
     return terms
 
 
+def loop_gain(model: Integrator, prediction) -> float:
+    """In-loop DC gain, Gm over the conductance of M5 and M6 at the level where the feedback puts the output.
+
+    Each device's gds is its current times gm/ID over gm/gds from the gm/ID
+    table at its |VDS|. The pull-up's well sits on its gate, so it is read
+    at the |VGS| that carries its current density with the well on the
+    source, which the table holds.
+    """
+    point = prediction.point
+    corner, nodes, currents = point.corner, point.nodes, point.currents
+    nfet, pfet = model.tables["nfet"], model.tables["pfet"]
+
+    def clamp(vds, tables):
+        ends = tables.gm_id.values["vds_v"]
+        return min(max(vds, ends[0]), ends[-1])
+
+    sink, pull_up = model.size("M5A"), model.size("M6A")
+    vds5 = clamp(nodes["OUTP"], nfet)
+    conductance = currents["M5A"] * (nfet.at("gm_id_per_v", corner.process, corner.temp, sink.l, nodes["DA"], vds5)
+                                     / nfet.at("gm_gds", corner.process, corner.temp, sink.l, nodes["DA"], vds5))
+    vds6 = clamp(corner.vdd - nodes["OUTP"], pfet)
+    vgs6 = pfet.vgs_for(currents["M6A"] / pull_up.width, corner.process, corner.temp, pull_up.l, vds6)
+    conductance += currents["M6A"] * (pfet.at("gm_id_per_v", corner.process, corner.temp, pull_up.l, vgs6, vds6)
+                                      / pfet.at("gm_gds", corner.process, corner.temp, pull_up.l, vgs6, vds6))
+    return prediction.gm / conductance
+
+
+def level_terms(model: Integrator, corner_name: str) -> dict:
+    """{device: sigma of the output level in V} that each device's threshold mismatch gives at one corner.
+
+    Each device's threshold moves by its own sigma from AV, on both sides
+    where it has a twin, and the level's change is read from the model. A
+    twin pair's sides are independent, so the pair counts its change over
+    the square root of 2.
+    """
+    corner = model.corner(corner_name)
+    base = solve(model, corner_name).nodes["OUTP"]
+    terms = {}
+    for name in TOPOLOGY:
+        kind = model.devices[name]["kind"]
+        av = pair_av(MODELS[kind], corner.process, corner.temp, model.folder)
+        sigma = device_sigma(av, model.size(name).width, model.size(name).l)
+        moved = solve(model, corner_name, {name: sigma}).nodes["OUTP"] - base
+        terms[label(name)] = abs(moved) / (math.sqrt(2) if name in TWINS else 1.0)
+    return terms
+
+
 def predict(model: Integrator, corner_name: str) -> Prediction:
     """Gm, m, currents, common mode, loop and offset of one corner."""
     point = solve(model, corner_name)
@@ -496,7 +581,7 @@ def predict(model: Integrator, corner_name: str) -> Prediction:
     poles = (point.gm_id["M8"] * current["M8"] / (2 * math.pi * share * gates_nc),
              (point.gm_id["M10"] + point.gmb["M10"]) * current["M10"] / (2 * math.pi * share * gates_gp))
     terms = offset_terms(model, point)
-    return Prediction(
+    prediction = Prediction(
         point     = point,
         gm        = gm,
         m         = tailed_share([current[name] for name in names]),
@@ -508,7 +593,9 @@ def predict(model: Integrator, corner_name: str) -> Prediction:
         settling  = settling_time(unity),
         sigma     = offset_sigma(terms.values()),
         terms     = terms,
+        level     = level_terms(model, corner_name),
     )
+    return dataclasses.replace(prediction, gain=loop_gain(model, prediction))
 
 
 # ----------------------------------------------------------------------------
@@ -517,7 +604,8 @@ def predict(model: Integrator, corner_name: str) -> Prediction:
 
 def signoff_figures(run, corner: str) -> dict:
     """{figure: Figure} of one corner from a read run, each a value or the words that say why there is none."""
-    names = ("gm", "gain", "cm_offset", "current", "settling", "sigma", "area")
+    names = ("gm", "gain", "cm_offset", "current", "settling", "sigma", "area", "gain_loop", "level_sigma",
+             "comparator_sigma")
     if run is None:
         return {name: Figure(reason="no signoff run read") for name in names}
 
@@ -536,8 +624,17 @@ def signoff_figures(run, corner: str) -> dict:
     else:
         value = run.figure(AREA_FIGURE)
         area = Figure(value) if value is not None else Figure(reason=f"not in this run: it records no {AREA_FIGURE}")
+    levels = run.samples(LEVEL_ROW, corner)
+    if len(levels) >= 2:
+        level = Figure(statistics.stdev(levels) * 1e3, f"{len(levels)} samples")
+    else:
+        level = Figure(reason=f"not in this run: {LEVEL_ROW} has {len(levels)} samples at {corner}")
+    comparator = run.sigma(COMPARATOR_ROW, corner)
+    comparator = Figure(comparator[1], comparator[0]) if comparator else Figure(
+        reason=f"not in this run: it has no samples of {COMPARATOR_ROW} at {corner}")
     return {"gm": row(*GM_ROWS), "gain": row(GAIN_ROW), "cm_offset": row(CM_ROW), "current": row(*CURRENT_ROWS),
-            "settling": row(SETTLING_ROW), "sigma": sigma, "area": area}
+            "settling": row(SETTLING_ROW), "sigma": sigma, "area": area, "gain_loop": row(LOOP_GAIN_ROW),
+            "level_sigma": level, "comparator_sigma": comparator}
 
 
 # ----------------------------------------------------------------------------
@@ -555,7 +652,9 @@ def prediction_lines(model: Integrator, predictions: dict, figures: dict) -> lis
                 ("CM unity gain", f"{prediction.unity_hz:.3g} Hz", "no bench figure"),
                 ("CM phase margin", f"{prediction.margin:.1f} deg", "no bench figure"),
                 ("CM settling to 2 %", f"{prediction.settling * 1e3:.3g} ms", found["settling"].shown("ms")),
-                ("offset sigma", f"{prediction.sigma * 1e3:.3g} mV", found["sigma"].shown("mV")))
+                ("offset sigma", f"{prediction.sigma * 1e3:.3g} mV", found["sigma"].shown("mV")),
+                ("in-loop gain", f"{prediction.gain:.3g}", found["gain_loop"].shown("").strip()),
+                ("level sigma", f"{prediction.level_sigma * 1e3:.3g} mV", found["level_sigma"].shown("mV")))
         for figure, predicted, simulated in rows:
             lines.append(f"{name:<13}{figure:<22}{predicted:<15}{simulated}")
     for name, prediction in predictions.items():
@@ -600,6 +699,27 @@ def offset_lines(prediction: Prediction) -> list:
     for group, (weight, av, width, length) in prediction.terms.items():
         lines.append(f"  {group:<8}{weight:>8.3f}{av:>10.3f}{width:>8.4g}{length:>6.3g}"
                      f"{offset_sigma([(weight, av, width, length)]) * 1e3:>10.3g}")
+    return lines
+
+
+def budget_lines(predictions: dict, figures: dict) -> list:
+    """The modulator's offset sigma at each printed corner: eq. 29, the DAC and the comparator over the gain."""
+    lines = [f"Modulator offset sigma against {offset.OFFSET_TARGET * 1e3:g} mV (the DAC is not sized yet, so "
+             f"its eq. 28 term is left out)",
+             f"  {'corner':<13}{'eq. 29 mV':>10}{'comparator mV':>15}{'in-loop gain':>14}{'total mV':>10}"]
+    totals = {}
+    for name, prediction in predictions.items():
+        comparator = figures[name]["comparator_sigma"]
+        if not math.isfinite(comparator.value):
+            lines.append(f"  {name:<13}{prediction.sigma * 1e3:>10.3g}  comparator sigma {comparator.reason}")
+            continue
+        totals[name] = offset.total_offset_sigma(prediction.sigma, comparator.value * 1e-3, prediction.gain)
+        lines.append(f"  {name:<13}{prediction.sigma * 1e3:>10.3g}{comparator.value:>15.3g}{prediction.gain:>14.3g}"
+                     f"{totals[name] * 1e3:>10.3g}")
+    if totals:
+        worst = max(totals, key=totals.get)
+        verdict = "within" if totals[worst] <= offset.OFFSET_TARGET else "OUT of"
+        lines.append(f"  worst at {worst}: {totals[worst] * 1e3:.3g} mV, {verdict} the target")
     return lines
 
 
@@ -691,6 +811,8 @@ def size(root: Path, design_path: Path, run, pending: dict) -> int:
     for line in target_lines(model, nominal) + budget + loop_lines(nominal) + offset_lines(nominal):
         print(line)
     for line in area_lines(model, root, figures[NOMINAL]["area"]):
+        print(line)
+    for line in budget_lines(predictions, figures):
         print(line)
 
     print()

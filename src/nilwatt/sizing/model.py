@@ -6,6 +6,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from nilwatt import NilwattError
 from nilwatt.design import load_toml
 from nilwatt.devices import DRAIN_VOLTAGES
@@ -36,6 +38,17 @@ class SizingError(NilwattError):
 def thermal_voltage(temp_c) -> float:
     """UT = kT/q in V at a temperature in C."""
     return BOLTZMANN_V_PER_K * (temp_c + KELVIN)
+
+
+def slope_factor(slopes: list, kind: str, corner: Corner, length) -> float:
+    """n of a device at one corner from the slope factor table, interpolated in log L between its lengths."""
+    rows = sorted((row["l_um"], row["n"]) for row in slopes
+                  if row["device"] == MODELS[kind] and row["process"] == corner.process and row["temp_c"] == corner.temp)
+    if not rows or not rows[0][0] - 1e-9 <= length <= rows[-1][0] + 1e-9:
+        raise SizingError(f"the slope factor table has no {MODELS[kind]} at {corner.process}, {corner.temp:g} C "
+                          f"and L {length:g} um")
+    lengths, values = zip(*rows)
+    return float(np.interp(math.log(length), np.log(lengths), values))
 
 
 def device_sigma(av_mv_um, width, length) -> float:
