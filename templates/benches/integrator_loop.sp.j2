@@ -54,10 +54,10 @@ IDACP vdd  outp {ibias}
 IDACN vdd  outn {ibias}
 ISTP  outp 0    {ibias}
 ISTN  outn 0    {ibias}
-IUPP  outp 0    pulse(0 {ibias}  10u      1u 1u {half-1u} {2*half})
-IDNP  outp 0    pulse(0 {-ibias} {10u+half} 1u 1u {half-1u} {2*half})
-IUPN  outn 0    pulse(0 {-ibias} 10u      1u 1u {half-1u} {2*half})
-IDNN  outn 0    pulse(0 {ibias}  {10u+half} 1u 1u {half-1u} {2*half})
+IUPP  outp 0    pulse(0 {ibias}  10u        10u 10u {half-10u} {2*half})
+IDNP  outp 0    pulse(0 {-ibias} {10u+half} 10u 10u {half-10u} {2*half})
+IUPN  outn 0    pulse(0 {-ibias} 10u        10u 10u {half-10u} {2*half})
+IDNN  outn 0    pulse(0 {ibias}  {10u+half} 10u 10u {half-10u} {2*half})
 
 * ----------------------------------------------------------------------------
 * Well junctions
@@ -94,8 +94,11 @@ set gain_at_null = $&gain_at_null
 set level_at_null = $&level_at_null
 
 * Three periods of the steered sink at the null input, the last one read.
+* Keep the DAC's edges and the time step at 10 us: a 1 us edge on the
+* extracted netlist takes the run from seconds to over a minute, and the
+* level of each state moves by under a microvolt.
 alter vid dc = $null
-tran 2u {{ 10e-6 + 3 / point.loop_centre_hz }} 0 2u
+tran 10u {{ 10e-6 + 3 / point.loop_centre_hz }} 0 10u
 let vcm = (v(outp) + v(outn)) / 2
 meas tran cm_sink_p avg vcm from={{ 10e-6 + 2 / point.loop_centre_hz }} to={{ 10e-6 + 2.5 / point.loop_centre_hz }}
 meas tran cm_sink_n avg vcm from={{ 10e-6 + 2.5 / point.loop_centre_hz }} to={{ 10e-6 + 3 / point.loop_centre_hz }}
