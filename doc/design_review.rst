@@ -14,8 +14,9 @@ of the design is not built yet names the part of the work that will cover
 it, and stands in ``signoff/pending`` under a ``nilwatt:`` row until then.
 The cases of the second review of the plan follow in section 4, the
 repairs of the first landing in section 5, those of its layout in
-section 6, the review of the redesigned comparator in section 7, and the
-repairs of the second landing in section 8.
+section 6, the review of the redesigned comparator in section 7, the
+repairs of the second landing in section 8, and the integrator in the loop
+in section 9.
 
 2. Findings covered by the work so far
 --------------------------------------
@@ -480,3 +481,99 @@ given a missing run folder exits 0 on that tree where it now exits 2.
        that breaks the common-mode loop at the sense wells.
      - The rows of ``doc/compare.rst``. The ramp delay and the area miss
        and stand in ``signoff/pending`` with their figures.
+
+9. The integrator in the loop
+-----------------------------
+
+Findings 11 to 13 of the design review of the drawn cells judge the
+integrator where the loop puts it. The table below gives what the work on
+the integrator's output node answers and what stays open. The figures are
+those of the signoff run of ``make test`` on the extracted netlist, unless
+a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 36 30
+
+   * - Finding
+     - Failing case
+     - Answer
+     - Test or run
+   * - 11
+     - The gain row held the outputs 0.125 V below VDD, where the loop
+       puts them 0.08 V below VDD at the ff hot corners.
+     - The in-loop bench frees the outputs on C1 with the DAC's currents
+       and reads the gain at the input that nulls the output. It confirms
+       the finding, 5.75 at ff_hot_low and 6.42 at ff_hot_high, and the
+       gain holds 16.8 or more at the seven other corners. Open.
+     - ``integrator_gain_loop`` and ``integrator_gain_mismatch``, both in
+       ``signoff/pending``, with three attempts recorded in
+       ``signoff/attempts``.
+   * - 12
+     - Mismatch spread the level 0.073 to 0.160 V below VDD at tt.
+     - The bias copies and the loops' mirrors, which set most of the
+       spread, take 2 by 8 um fingers. ``nilwatt size`` predicts the
+       level's sigma from AV in its own model, 10.5 mV at tt, beside 9.8 mV
+       from twenty samples.
+     - ``integrator_level_mismatch``, met at tt, ss_cold_low and
+       ff_hot_high, and the ``integrator_level_sigma`` row of
+       ``nilwatt compare``.
+   * - 13
+     - The paper's DAC form does not fit an output 0.08 V below VDD.
+     - The DAC form is a never-switched pfet source of IB on each output
+       beside a sink of 2 IB steered between them, applied by ideal
+       sources in the in-loop bench until the DAC is drawn.
+     - The in-loop bench's level in each DAC state, which moves by under
+       0.08 mV. The drawn DAC waits for its own cell.
+
+A reviewer who had no part in the cell and was given only the
+specification, the architecture and the integrator's netlist, sizes and
+wells worked the output node through tt, ss_cold_low and ff_hot_high with
+decks of their own and sixteen fixed-seed samples. The table below gives
+each finding and what the design does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 52
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Answer
+   * - R1
+     - The in-loop gain is 6.50 at ff_hot_high, 5.41 to 9.16 over the
+       samples, with M6A 78 mV from VDD and 75 MOhm.
+     - high
+     - Confirmed by the rows above and open.
+   * - R2
+     - The bias loops lose their range at both ends. At ff_hot_high MPY and
+       MPX keep about 20 mV across them, the replicas carry nearly twice
+       their copies of IB and M10 works as a diode at 31 mV. At ss_cold_low
+       MKY, MKX and MK3 keep 43 to 67 mV.
+     - high
+     - Tried on the schematic with ``signoff sim integrator_loop``. Halving
+       the headers MH1 and MHS dropped the ff hot gain to 2.5 to 2.8.
+       Doubling them raised it to 10.4 and 11.3, still short of 15. Four
+       times raised it to 12.9 and 13.9, but Gm rose to 183 to 197 nS at
+       the ff hot corners, past its 140 nS row, the supply to about
+       160 nA, and the drawn cell to 202000 um2. No header size was kept. The range of the loops at 0.40 V
+       is the limit that the next design of the output node must lift.
+   * - R3
+     - The common-mode feedback has 3.3 dB of loop gain at ff_hot_high,
+       so the level moves 28 to 36 mV for each nA of imbalance between the
+       DAC's source and sink.
+     - medium
+     - Open for the DAC. Driving the never-switched pfet source from GP,
+       so that the feedback absorbs its error, is the form to try first
+       when the DAC is drawn.
+   * - R4
+     - The common-mode loop settles in 2.5 to 8.5 ms.
+     - low
+     - Within the 10 ms row. The start-up bench is to allow for it.
+   * - R5
+     - Junctions on the output node are up to 0.19 V forward, and at
+       ss_hot_low the wells of M7A and M6A take 11 and 27.5 pA.
+     - low
+     - Within the 50 pA of the well rows. The well rows of the inputs do
+       not yet cover the output node's wells.
+

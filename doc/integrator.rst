@@ -111,19 +111,44 @@ least HD3 at a ratio of 0.75 (m = 0.364) at all three corners, and at least
 that section 7.6 of the architecture allows for THD. The figures and the
 command that made them are in that study's section 2.
 
-4. Interface and design point
------------------------------
+4. Interface and output node
+----------------------------
 
 The cell's ports are VDD, VSS, INP, INN, IB, OUTP and OUTN. IB takes the bias
 current into an nfet diode. The modulator's inputs sit 0.05 V below VDD, and
 the differential amplitude A at which u reaches 0.4 is 50 mV at the design
 point, so each input stays within 0.075 V below VDD. The loops hold S and
 S1 at or below VDD, so no source-to-well junction of the transconductor is
-more than 0.1 V forward. The common-mode feedback holds the outputs about
-0.125 V below VDD, inside the comparator's window of 0.05 to 0.15 V, and the
-gain is measured with the outputs held there. Each output must carry C1,
-which the cell leaves out. The benches load each output with the kit's
-cap_mim_m3_1 of the planned size, 158 um square for 50 pF.
+more than 0.1 V forward. Each output must carry C1, which the cell leaves
+out. The benches load each output with the kit's cap_mim_m3_1 of the
+planned size, 158 um square for 50 pF.
+
+The output node is where the pull-up, the output nfet, the sense well, C1,
+the DAC and the comparator's wells meet. The DAC form chosen for it is a
+pfet source of IB on each output that is never switched, beside an nfet
+sink of 2 IB that is steered to one output or the other. Each output then
+carries IB in and, on average, IB out, so the DAC asks no common-mode
+current of the pull-ups and leaves the level where the feedback puts it.
+The two forms that the architecture's section 7.3 rules out fail exactly
+there. A pfet source behind a series switch is starved by the 0.05 to
+0.15 V that the output leaves it, and a steered sink alone asks the
+pull-ups for IB more and moves the level out of the comparator's window.
+
+In the loop the outputs are free and the comparator holds their
+difference near zero. The integrator's own rows hold the outputs 0.125 V
+below VDD for Gm and the output resistance, and the in-loop bench judges
+the cell where the loop puts it. It frees the outputs on C1 with the DAC's
+currents applied by ideal sources in the chosen form, sweeps the
+differential input to find the input that nulls the differential output,
+and reads the gain and the level there. A transient with the sink steered
+at 2.5 kHz gives the level in each of the DAC's two states.
+
+The level is the logarithm of a ratio of copies of IB divided by k, so
+each mirror's threshold mismatch moves it by that mismatch times gm/gmb.
+The mirrors with the most weight were the bias copies MKX and MKY and the
+loops' copies MNY to MPX, drawn at 1 um wide. They now take fingers of
+2 by 8 um, which narrowed the level's spread at tt to the figures of
+section 6 at the cost of the area given there.
 
 5. Sizes
 --------
@@ -133,7 +158,8 @@ is drawn as fingers of the width and length given, shared out evenly over
 its parts. The transconductor and every pfet that copies its current take
 L of 3 um, which keeps the input wells small enough for their leakage at
 ff_hot_high, and the output stage's nfets and pull-ups L of 8 um, for
-their output resistance.
+their output resistance. The bias copies and the loops' copies take L of
+8 um for their matching.
 
 .. list-table::
    :header-rows: 1
@@ -144,12 +170,12 @@ their output resistance.
      - Fingers
    * - MIB
      - IB input diode
-     - 1 x 4
-     - 4, in two parts
+     - 2 x 8
+     - 8, in two parts
    * - MKY, MKX, MK3
      - copies of IB for the loops and G3
-     - 1 x 4
-     - 2, 1, 2
+     - 2 x 8
+     - 4, 2, 4
    * - M3R
      - gate reference G3
      - 6 x 3
@@ -168,12 +194,12 @@ their output resistance.
      - 8, in two parts
    * - MNY, MZY, MNX, MZX
      - nfet copies of the loops
-     - 1 x 2
-     - 2 each, in two parts
+     - 2 x 8
+     - 4 each, in two parts
    * - MPZY, MPY, MPZX, MPX
      - pfet copies of the loops
-     - 1 x 2
-     - 2 each, in two parts
+     - 2 x 8
+     - 4 each, in two parts
    * - M1, M2, M3 (A and B)
      - transconductor
      - 6 x 3
@@ -202,109 +228,134 @@ their output resistance.
 6. Figures
 ----------
 
-The figures below come from ``signoff sim signoff/adsm.toml integrator
-integrator_cm --samples 0`` at the nine corners on the extracted netlist of
-this design point, the runs that ``signoff run`` makes for its rows. The
-gain is Gm times the differential output resistance with the outputs held
-0.125 V below VDD, the well current is that into INP at plus A, and the
-common mode is that of the free outputs on C1. Every row of the integrator
-holds at every corner.
+The figures below come from the signoff run of ``make test`` on the
+extracted netlist of commit 8bb5da0, whose cell this design point keeps.
+The held gain is Gm times the differential output resistance with the
+outputs held 0.125 V below VDD, the well current is that into INP at plus
+A, and the level, supply and settling are those of the free outputs on C1
+at zero input. The in-loop gain is that of the in-loop bench, whose level
+at the output's null equals the free outputs' level within 0.1 mV at every
+corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Gm (nS)
-     - Gain
+     - Held gain
      - Well (pA)
-     - Common mode below VDD (V)
+     - Level below VDD (V)
      - Supply (nA)
      - Settling (ms)
+     - In-loop gain
    * - tt
-     - 62.4
-     - 23.5
-     - 9.4
-     - 0.114
-     - 47.6
-     - 6.1
-   * - ss_cold_low
-     - 74.6
-     - 25.1
-     - 3.0
-     - 0.137
-     - 53.1
-     - 8.1
-   * - ss_cold_high
-     - 74.7
-     - 27.3
-     - 12.3
-     - 0.121
-     - 49.5
-     - 7.7
-   * - ss_hot_low
-     - 53.1
-     - 18.4
-     - 27.2
-     - 0.117
-     - 46.2
-     - 6.7
-   * - ss_hot_high
-     - 54.3
-     - 19.2
-     - 36.6
-     - 0.115
-     - 46.0
-     - 6.6
-   * - ff_cold_low
-     - 69.9
-     - 23.8
-     - 5.3
-     - 0.118
-     - 49.9
+     - 63.0
+     - 23.4
+     - 9.6
+     - 0.111
+     - 48.0
      - 5.9
+     - 20.5
+   * - ss_cold_low
+     - 67.6
+     - 25.1
+     - 3.4
+     - 0.130
+     - 49.4
+     - 8.1
+     - 25.8
+   * - ss_cold_high
+     - 74.4
+     - 27.2
+     - 12.5
+     - 0.120
+     - 49.4
+     - 7.6
+     - 26.2
+   * - ss_hot_low
+     - 54.5
+     - 18.4
+     - 27.3
+     - 0.114
+     - 47.3
+     - 6.5
+     - 16.8
+   * - ss_hot_high
+     - 57.3
+     - 19.2
+     - 36.4
+     - 0.113
+     - 48.0
+     - 6.4
+     - 17.3
+   * - ff_cold_low
+     - 68.5
+     - 23.8
+     - 5.5
+     - 0.114
+     - 49.2
+     - 5.7
+     - 21.9
    * - ff_cold_high
-     - 71.7
+     - 73.9
      - 25.2
-     - 14.2
-     - 0.115
-     - 48.6
-     - 5.8
+     - 14.3
+     - 0.113
+     - 49.8
+     - 5.6
+     - 22.9
    * - ff_hot_low
-     - 83.4
+     - 87.0
      - 15.1
      - 31.8
-     - 0.080
-     - 72.6
-     - 2.6
+     - 0.075
+     - 75.1
+     - 2.4
+     - 5.75
    * - ff_hot_high
-     - 88.2
-     - 15.8
+     - 92.5
+     - 15.9
      - 40.6
-     - 0.082
-     - 74.4
-     - 2.6
+     - 0.078
+     - 76.9
+     - 2.5
+     - 6.42
 
 Gm at tt gives A = 0.8 IB/Gm = 64 mV. The change of Gm from zero input to
-plus or minus A stays within 1.12 % at every corner, largest at the ff hot
-corners. The common-mode step shows no overshoot at any corner. Twenty
-fixed-seed mismatch samples on the same netlist give an input offset of
-2.19 mV sigma at tt and 2.25 mV at ss_cold_low, the corner that ``nilwatt
-size`` predicts worst.
+plus or minus A stays within 1.04 % at every corner, and the common-mode
+step shows no overshoot. Twenty fixed-seed samples give an input offset of
+2.45 mV sigma at tt and 2.49 mV at ss_cold_low. The level moves by under
+0.08 mV between the DAC's two states at every corner.
 
-The gain has the least margin at the ff hot corners. There the pull-up M6
-carries its current with 0.125 V across it at 85 C, about 4 UT, where its
-own saturation sets the output resistance, and the bleed cannot take more
-of the current without moving Gm past its row at plus and minus A. The
-common-mode feedback puts the outputs 0.08 V below VDD there, lower than
-the level at which the gain is measured, so the gain in the loop is lower
-than the figure above.
+The in-loop gain misses its 15 at the two ff hot corners, the one figure
+of this section that a row does not meet. There the common-mode feedback
+puts the outputs 0.075 to 0.078 V below VDD, the pull-ups M6A and M6B work
+with under 2.6 UT across them, and their output resistance falls to about
+75 MOhm. The causes are the bias loops of S and S1, which run out of range
+at ff_hot_high and let the transconductor and the output branch carry
+nearly twice their tt currents, and the pull-up mirror, whose diode M10
+works with about 30 mV across it there. Three recorded attempts on the
+pull-ups and two on the headers, given in section 9 of the design review
+table, each moved another corner or row out, so the rows
+``integrator_gain_loop`` and ``integrator_gain_mismatch`` stand in
+``signoff/pending`` with their figures.
+
+Twenty fixed-seed samples of the in-loop bench in the same run put the
+level 0.093 to 0.124 V below VDD at tt (sigma 9.8 mV), 0.113 to 0.141 V at
+ss_cold_low (8.8 mV) and 0.066 to 0.086 V at ff_hot_high (5.9 mV), all
+inside the comparator's window. Before the bias copies and loop mirrors
+were enlarged, ``signoff sim signoff/adsm.toml integrator_loop --samples 20
+--schematic`` gave 0.072 to 0.162 V at tt (sigma 25.4 mV). The gains of the
+same samples are 14.7 to 23.7 at tt, 21.5 to 27.3 at ss_cold_low and 4.33
+to 7.92 at ff_hot_high. The enlarged mirrors grew the drawn cell from
+54800 to 75000 um2.
 
 At the crossing corners, ``signoff sim signoff/adsm_crossings.toml
-integrator integrator_cm --samples 0`` on the extracted netlist finds Gm
-of 203 nS and a gain of 13.6 at fs_hot_high, where the fast pfet leaves the
-headers no range to hold the current, and a change of Gm at A of 1.24 % at
-sf_cold_low and -1.47 % at sf_hot_high. The common mode stays between 0.058
-and 0.140 V below VDD there. These misses stand in ``signoff/pending``.
+integrator integrator_cm --samples 0`` on the extracted netlist of the
+earlier sizes found Gm of 203 nS and a held gain of 13.6 at fs_hot_high,
+and a change of Gm at A of 1.24 % at sf_cold_low and -1.47 % at
+sf_hot_high. These misses stand in ``signoff/pending``, and the in-loop
+bench has not run at the crossings.
 
 7. Limits of the benches
 ------------------------
@@ -318,3 +369,9 @@ few pA of junction current. The models carry no parasitic bipolar device,
 so the current that such a forward junction would send into the substrate
 is not simulated either. The noise and HD3 benches of the integrator, and
 the m sweep on the drawn cell, are not built yet.
+
+The in-loop bench applies the DAC's currents by ideal sources, so neither
+the output resistance of the DAC's pfet source and nfet sink nor any
+mismatch between them loads the output node yet. A fresh reviewer found
+the level moving by 28 to 36 mV for each nA of common-mode imbalance, so
+the drawn DAC must be judged in the same bench.

@@ -223,6 +223,21 @@ The printed figures are the following.
   of eq. 29 does. The mirrors M4 and M5 and the bleed MBA and MBB take
   (gm/ID) I over Gm, the mirrors twice in variance since each side has a
   pair of its own. The pull-ups are left out.
+* In-loop gain. Gm over the conductance of M5 and M6 at the level that the
+  model finds, each device's gds being its current times gm/ID over gm/gds
+  from the gm/ID table. The pull-up's well sits on its gate, so it is read
+  at the |VGS| that carries its current density with the well on its
+  source.
+* Level sigma. Each device's threshold moves by its sigma from the fitted
+  pair AV, on both sides where it has a twin, and the model is solved
+  again. A mirror's copy changes by exp(-shift/(n UT)) with n from the
+  slope factor table, a pfet on G3 loses the shift from its |VGS|, and a
+  twin pair's change counts over the square root of 2. The terms add in
+  quadrature.
+* Modulator offset budget. At each printed corner, eq. 29 and the
+  comparator's offset sigma of the signoff run over the in-loop gain, in
+  quadrature, against the 2.5 mV target. The DAC's eq. 28 term waits for
+  the DAC's sizes.
 * Area. Each part is a row of its fingers and two dummies, gates and drawn
   diffusions as the netlist's junctions give them, inside a ring of the
   layout library's clearance and width. The routing is left out. Where
@@ -234,10 +249,12 @@ The window table at ss_cold_low and ff_hot_high gives each device group's
 more, and a device with a node at an end of a table is not judged.
 
 ``nilwatt size --design design/adsm.toml`` on this design point printed
-the predictions below at tt. The ngspice figures beside them come from
-``signoff sim signoff/adsm.toml integrator integrator_cm --samples 0`` on
-the extracted netlist, and the offset from the same bench on twenty
-fixed-seed mismatch samples. The drawn area is that of the written GDS.
+the predictions below at tt. The ngspice figures beside them come from the
+signoff run of ``make test`` on the extracted netlist of commit 8bb5da0,
+the offset and level sigmas from its twenty fixed-seed samples, and the
+figures marked compare deck from the integrator's own deck of
+``nilwatt compare`` in the same run. The drawn area is that of the written
+GDS.
 
 .. list-table::
    :header-rows: 1
@@ -247,36 +264,44 @@ fixed-seed mismatch samples. The drawn area is that of the written GDS.
      - ngspice
    * - Gm
      - 64.9 nS
-     - 62.4 nS
+     - 63.0 nS
    * - m
      - 0.309
-     - no bench figure
+     - 0.319, compare deck
    * - common mode below VDD
      - 0.085 V
-     - 0.114 V
+     - 0.111 V
    * - supply current
      - 47.3 nA
-     - 47.6 nA
+     - 48.0 nA
    * - common-mode unity gain
      - 79.2 Hz
-     - no bench figure
+     - 78.7 Hz, compare deck
    * - common-mode phase margin
      - 89.1 degrees
-     - no bench figure
+     - 96.5 degrees, compare deck
    * - common-mode settling to 2 %
      - 7.86 ms
-     - 6.07 ms
+     - 5.92 ms
    * - offset sigma
      - 2.04 mV
-     - 2.19 mV
+     - 2.45 mV
+   * - in-loop gain
+     - 18.7
+     - 20.5
+   * - level sigma
+     - 10.5 mV
+     - 9.8 mV
    * - area
-     - 21900 um2
-     - 54800 um2 drawn
+     - 24300 um2
+     - 75000 um2 drawn
 
-Gm lies 4 % above ngspice and 19 % below the 80 nS that 0.8 IB/A gives at
+Gm lies 3 % above ngspice and 19 % below the 80 nS that 0.8 IB/A gives at
 A of 50 mV, so A at u = 0.4 is 64 mV at tt, inside its 50 to 100 mV. The
-model places the common mode 29 mV higher than ngspice, within its factor
-of 1.5. The integrator's share of the supply is 8.22 IB, below the 12 to 16
+model places the common mode 26 mV higher than ngspice, within its factor
+of 1.5, and its in-loop gain and level sigma lie within 10 % of the
+samples'. At ff_hot_high the model's loops sit at the tables' ends, so it
+predicts an in-loop gain of 11.3 where ngspice gives 6.42. The integrator's share of the supply is 8.22 IB, below the 12 to 16
 IB that section 7.6 of the architecture allots, since the design reaches
 its Gm with a bleed that halves the output branch's current, and the
 command marks it out of that range. The common-mode feedback's share is

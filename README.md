@@ -75,8 +75,10 @@ targets in `design/adsm.toml`, writes its finger counts back there, and
 prints its predictions of H, the spread of H, the ramp delay and the supply
 current beside the figures of signoff's last run, with a window table of
 every device at ss_cold_low and ff_hot_high. It then prints the
-integrator's Gm, m, branch currents, common-mode loop, offset sigma and
-area beside the same run, with the integrator's window table. It fails on a
+integrator's Gm, m, branch currents, common-mode loop, offset sigma,
+in-loop gain, the sigma of its output level and area beside the same run,
+with the integrator's window table and the modulator's offset budget at
+each printed corner. It fails on a
 run folder that is missing or damaged, and on a supply outside its
 allocation that `signoff/pending` does not list. `--signoff` names another
 run folder, `--pending` another list of open items, and `--no-run` prints
