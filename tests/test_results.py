@@ -3,6 +3,7 @@
 # ============================================================================
 
 import json
+import math
 import shutil
 from pathlib import Path
 
@@ -164,3 +165,13 @@ def test_garbled_pending_fails(tmp_path, text, message):
         pending_rows(path)
     with pytest.raises(ResultsError, match="is missing"):
         pending_rows(tmp_path / "absent")
+
+
+def test_spread_of_samples_needs_two(sim):
+    with open(sim / "spec" / "values.csv", "a") as values:
+        values.write('integrator_level_mismatch,"tt sample 1",0.10,V,schematic\n')
+    assert read_run(sim).spread("integrator_level_mismatch", "tt") == (1, None)
+    with open(sim / "spec" / "values.csv", "a") as values:
+        values.write('integrator_level_mismatch,"tt sample 2",0.12,V,schematic\n')
+    count, value = read_run(sim).spread("integrator_level_mismatch", "tt")
+    assert count == 2 and value == pytest.approx(0.02 / math.sqrt(2), rel=1e-12)

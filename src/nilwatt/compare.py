@@ -282,7 +282,7 @@ def size_predictions(root: Path, design: dict) -> dict:
     comparator = comparator_sizing.predict(comparator_sizing.load_model(root, design), comparator_sizing.NOMINAL)
     model = integrator_sizing.load_model(root, design)
     integrator = integrator_sizing.predict(model, integrator_sizing.NOMINAL)
-    window = integrator_sizing.predict(model, WINDOW_CORNER).point.window(WINDOW_DEVICES)
+    window = integrator_sizing.solve(model, WINDOW_CORNER).window(WINDOW_DEVICES)
     return {"hysteresis":              comparator.h * 1e3,
             "hysteresis_sigma":        comparator.h_sigma * 1e3,
             "ramp_delay":              comparator.delay * 1e6,

@@ -7,6 +7,7 @@ import io
 import json
 import math
 import re
+import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -72,6 +73,11 @@ class Run:
         """Values of a row's fixed-seed samples at one corner, in the order of the file."""
         return [value for (name, where), value in self.values.items()
                 if name == row and where.startswith(f"{corner} sample ")]
+
+    def spread(self, row: str, corner: str) -> tuple:
+        """(count, standard deviation) of a row's samples at one corner, the deviation None with fewer than 2."""
+        samples = self.samples(row, corner)
+        return len(samples), (statistics.stdev(samples) if len(samples) >= 2 else None)
 
     def sigma(self, row: str, corner: str):
         """(words, value) of signoff's sigma of a row's samples at one corner, or None where it drew none."""

@@ -482,11 +482,9 @@ def signoff_figures(run, corner: str) -> dict:
             return Figure(reason=f"not in this run: it has no {name} at {corner}")
         return Figure(value)
 
-    samples = run.samples(MISMATCH_ROW, corner)
-    if len(samples) >= 2:
-        sigma = Figure(float(np.std(samples, ddof=1)), f"{len(samples)} samples")
-    else:
-        sigma = Figure(reason=f"not in this run: {MISMATCH_ROW} has {len(samples)} samples at {corner}")
+    count, sigma = run.spread(MISMATCH_ROW, corner)
+    sigma = Figure(sigma, f"{count} samples") if sigma is not None else Figure(
+        reason=f"not in this run: {MISMATCH_ROW} has {count} samples at {corner}")
     delay = run.printed("comparator", corner, RAMP_FIGURE)
     delay = Figure(delay) if delay is not None else Figure(reason=f"not in this run: no comparator run at {corner}")
     return {"h": row(H_ROW), "h_sigma": sigma, "delay": delay, "current": row(CURRENT_ROW)}
@@ -573,11 +571,6 @@ def window_lines(point: OperatingPoint) -> list:
 def load_model(root: Path, design: dict) -> Comparator:
     root = Path(root)
     return Comparator(design, load_cell(root / CELL), corners_of(root / LIMITS), root / FOLDER)
-
-
-def nominal_hysteresis(root: Path, design: dict) -> float:
-    """nilwatt size's H at tt in V, for the comparison page."""
-    return predict(load_model(root, design), NOMINAL).h
 
 
 def size(root: Path, design_path: Path, run, check: bool = False) -> tuple:

@@ -4,7 +4,6 @@
 
 import dataclasses
 import math
-import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -624,11 +623,9 @@ def signoff_figures(run, corner: str) -> dict:
     else:
         value = run.figure(AREA_FIGURE)
         area = Figure(value) if value is not None else Figure(reason=f"not in this run: it records no {AREA_FIGURE}")
-    levels = run.samples(LEVEL_ROW, corner)
-    if len(levels) >= 2:
-        level = Figure(statistics.stdev(levels) * 1e3, f"{len(levels)} samples")
-    else:
-        level = Figure(reason=f"not in this run: {LEVEL_ROW} has {len(levels)} samples at {corner}")
+    count, level = run.spread(LEVEL_ROW, corner)
+    level = Figure(level * 1e3, f"{count} samples") if level is not None else Figure(
+        reason=f"not in this run: {LEVEL_ROW} has {count} samples at {corner}")
     comparator = run.sigma(COMPARATOR_ROW, corner)
     comparator = Figure(comparator[1], comparator[0]) if comparator else Figure(
         reason=f"not in this run: it has no samples of {COMPARATOR_ROW} at {corner}")
@@ -765,12 +762,6 @@ def area_lines(model: Integrator, root: Path, figure: Figure) -> list:
 def load_model(root: Path, design: dict) -> Integrator:
     root = Path(root)
     return Integrator(design, load_cell(root / CELL), corners_of(root / LIMITS), root / FOLDER)
-
-
-def nominal_figures(root: Path, design: dict) -> tuple:
-    """(Gm in nS, offset sigma in mV) of nilwatt size at tt, for the comparison page."""
-    prediction = predict(load_model(root, design), NOMINAL)
-    return prediction.gm * 1e9, prediction.sigma * 1e3
 
 
 def budget_status(model: Integrator, prediction: Prediction, pending: dict) -> tuple:
