@@ -46,7 +46,10 @@ arrays. Every part of every array ends in a dummy finger at each side, and
 
 The cell's ports are VDD, VSS, INP, INN, IB, OUTP and OUTN. IB takes the bias
 current into an nfet diode. OUTP is high once INP has risen above INN by H
-and low once it has fallen below INN by H, and OUTN is its complement.
+and low once it has fallen below INN by H. OUTN is its complement except
+near each edge, where the outputs' unequal rise and fall delays leave both
+high, or both low at ss_cold_low, for microseconds. One output read alone
+therefore does not carry the DAC's duty cycle.
 
 The comparator accepts inputs, the integrator outputs, between 0.05 and
 0.15 V below VDD, and the integrator's common-mode feedback is to hold its

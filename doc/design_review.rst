@@ -577,3 +577,20 @@ each finding and what the design does about it.
      - Within the 50 pA of the well rows. The well rows of the inputs do
        not yet cover the output node's wells.
 
+
+10. Corrections to the datasheets
+---------------------------------
+
+The table below gives the statements of the comparator and integrator
+datasheets that would have led a user astray, and what they say now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Statement
+     - Correction
+   * - OUTN as OUTP's complement, an inputs' common mode free of VDD, and
+       A of 50 mV.
+     - The sampled output steers the DAC, the common mode follows VDD, A
+       is 0.8 IB/Gm, and PSRR stays pending at ss_cold_low.

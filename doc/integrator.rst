@@ -114,24 +114,27 @@ command that made them are in that study's section 2.
 4. Interface and output node
 ----------------------------
 
-The cell's ports are VDD, VSS, INP, INN, IB, OUTP and OUTN. IB takes the bias
-current into an nfet diode. The modulator's inputs sit 0.05 V below VDD, and
-the differential amplitude A at which u reaches 0.4 is 50 mV at the design
-point, so each input stays within 0.075 V below VDD. The loops hold S and
-S1 at or below VDD, so no source-to-well junction of the transconductor is
-more than 0.1 V forward. Each output must carry C1, which the cell leaves
-out. The benches load each output with the kit's cap_mim_m3_1 of the
-planned size, 158 um square for 50 pF.
+The cell's ports are VDD, VSS, INP, INN, IB, OUTP and OUTN. IB takes the
+bias current into an nfet diode. The modulator's inputs sit 0.05 V below
+VDD, and their common mode must follow VDD, ripple included, because
+mismatch of the bulk-driven pair turns a common-mode step into offset. The
+differential amplitude A at which u reaches 0.4 is 0.8 IB/Gm (section 6), so
+each input stays within 0.09 V below VDD at every corner. The loops hold S
+and S1 at or below VDD, so no source-to-well junction of the transconductor
+is more than 0.1 V forward. Each output must carry C1, which the cell leaves
+out. The benches load each output with the kit's cap_mim_m3_1 of the planned
+size, 158 um square for 50 pF.
 
 The output node is where the pull-up, the output nfet, the sense well, C1,
 the DAC and the comparator's wells meet. The DAC form chosen for it is a
-pfet source of IB on each output that is never switched, beside an nfet
-sink of 2 IB that is steered to one output or the other. Each output then
-carries IB in and, on average, IB out, so the DAC asks no common-mode
-current of the pull-ups and leaves the level where the feedback puts it.
-The two forms that the architecture's section 7.3 rules out fail exactly
-there. A pfet source behind a series switch is starved by the 0.05 to
-0.15 V that the output leaves it, and a steered sink alone asks the
+pfet source of IB on each output that is never switched, beside an nfet sink
+of 2 IB that is steered to one output or the other. The modulator's output,
+which the 1 MHz sampler reads, is the same signal that steers this sink.
+Each output then carries IB in and, on average, IB out, so the DAC asks no
+common-mode current of the pull-ups and leaves the level where the feedback
+puts it. The two forms that the architecture's section 7.3 rules out fail
+exactly there. A pfet source behind a series switch is starved by the 0.05
+to 0.15 V that the output leaves it, and a steered sink alone asks the
 pull-ups for IB more and moves the level out of the comparator's window.
 
 In the loop the outputs are free and the comparator holds their
@@ -232,7 +235,7 @@ The figures below come from the signoff run of ``make test`` on the
 extracted netlist of commit 8bb5da0, whose cell this design point keeps.
 The held gain is Gm times the differential output resistance with the
 outputs held 0.125 V below VDD, the well current is that into INP at plus
-A, and the level, supply and settling are those of the free outputs on C1
+50 mV, and the level, supply and settling are those of the free outputs on C1
 at zero input. The in-loop gain is that of the in-loop bench, whose level
 at the output's null equals the free outputs' level within 0.1 mV at every
 corner.
@@ -322,7 +325,7 @@ corner.
      - 6.42
 
 Gm at tt gives A = 0.8 IB/Gm = 64 mV. The change of Gm from zero input to
-plus or minus A stays within 1.04 % at every corner, and the common-mode
+plus or minus 50 mV stays within 1.04 % at every corner, and the common-mode
 step shows no overshoot. Twenty fixed-seed samples give an input offset of
 2.45 mV sigma at tt and 2.49 mV at ss_cold_low. The level moves by under
 0.08 mV between the DAC's two states at every corner.

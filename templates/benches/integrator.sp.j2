@@ -6,10 +6,11 @@
 *
 * The outputs are held at the common-mode target, output_cm_offset below
 * VDD, so that the transconductor drives a known load. A differential input
-* sweep just past the amplitude A gives Gm at zero and at plus and minus A,
-* the input offset and the well currents, and a differential output sweep at
-* zero input gives the differential output resistance. The inputs sit at VDD
-* less the design's input common-mode offset.
+* sweep just past the design's amplitude gives Gm at zero and at plus and
+* minus that amplitude, the input offset and the well currents, and a
+* differential output sweep at zero input gives the differential output
+* resistance. The inputs sit at VDD less the design's input common-mode
+* offset.
 
 .include ../cells/adsm_integrator.spice
 
