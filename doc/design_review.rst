@@ -577,7 +577,6 @@ each finding and what the design does about it.
      - Within the 50 pA of the well rows. The well rows of the inputs do
        not yet cover the output node's wells.
 
-
 10. Corrections to the datasheets
 ---------------------------------
 
